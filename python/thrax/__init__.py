@@ -1,0 +1,1 @@
+"""Thrax measurement library: the figures that the benches' post scripts print."""
