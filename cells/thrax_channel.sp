@@ -6,9 +6,9 @@ xbias vdda vss ib_lna ib_bb ib_dac thrax_bias
 
 * lna and its coils
 xlna vdda vss rfin lna_src lna_d1 lna_s2 rf ib_lna en thrax_lna
-xls lna_src vss vss thrax_coil l=1.9n
-xla lna_d1 lna_s2 vss thrax_coil l={la}
-xld vdda rf vss thrax_coil l={ld}
+xls lna_src vss vss thrax_coil l=3.2n
+xla lna_d1 lna_s2 vss thrax_coil l=11.7n
+xld vdda rf vss thrax_coil l=11.7n
 
 * lo buffers, identical for i and q
 xlobi vdda vss lo_ip lo_in hold loi_p loi_n thrax_lobuf

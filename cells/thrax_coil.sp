@@ -1,7 +1,6 @@
-* thrax_coil: lumped coil for the bond wire and the on-chip spirals
 .subckt thrax_coil a b sub l=1n q=10 csub=50f
 
-* series loss sets the stated q at 2.44 GHz
+* series loss sets q at 2.44 GHz
 rloss a mid {2*3.14159265*2.44e9*l/q}
 lcoil mid b {l}
 

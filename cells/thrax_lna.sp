@@ -1,25 +1,24 @@
-* thrax_lna: inductively degenerated cascode lna with cd and la
 .subckt thrax_lna vdda vss rfin src d1 s2 out ib en
 
 * input dc block
-xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* m1 common source, 80 fingers of 3 um to keep the gate resistance low
-xm1 d1 g1 src vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=80 ad=34.8 as=35.67 pd=263.2 ps=269.78
+* m1 and cd
+* 160 fingers of 3 um: the noise match wants the gate capacitance in the device rather than in cd
+xm1 d1 g1 src vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=160 ad=69.6 as=70.47 pd=526.4 ps=532.98
+xcd g1 src sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* cd, gate to source
-xcd g1 src sky130_fd_pr__cap_mim_m3_1 w={cdw} l={cdw}
-
-* m2 cascode
-xm2 out g2 s2 vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-
-* m3 bias mirror, 3 fingers against 80 in m1
-xm3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrbias ib g1 vss sky130_fd_pr__res_high_po w=1 l=62
-
-* cascode gate, rf ground
+* cascode, small to keep the capacitance at s2 low for la
+xm2 out g2 s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* load resistor across ld, sets the gain near 20 dB and widens the tank
+xrload vdda out vss sky130_fd_pr__res_high_po w=2.85 l=3.2
+
+* bias mirror, 6 fingers against 160 in m1
+xm3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrbias ib g1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * enable
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -48,13 +48,56 @@ def cpu(run):
 
 def lna_sp(run):
     path, columns = run.data("lna_sp.txt")
-    freq = column(columns, "frequency", path)
-    s11 = measure.s11_from_port(column(columns, "port", path), run.param("esource"))
-    gain = column(columns, "lna", path) / (run.param("esource") / 2.0)
+    freq = np.real(column(columns, "frequency", path))
+    emf = run.param("esource")
+    s11 = measure.s11_from_port(column(columns, "port", path), emf)
+    gain = np.abs(column(columns, "lna", path)) / (emf / 2.0)
     figure("s11_max_db", measure.worst_s11_db(freq, s11, 2.40e9, 2.48e9))
     figure("gain_peak_ghz", measure.peak_frequency(freq, gain) / 1e9)
+    figure("lna_gain_db", float(measure.db20(np.interp(2.44e9, freq, gain))))
+    cpu(run)
+
+
+def lna_noise(run):
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the source's own noise is unknown")
+    path, columns = run.data("lna_noise.txt")
+    freq = np.real(column(columns, "frequency", path))
+    inoise = np.real(column(columns, "inoise", path))
     at = int(np.argmin(np.abs(freq - 2.44e9)))
-    figure("lna_gain_db", float(measure.db20(gain[at])))
+    if abs(freq[at] - 2.44e9) > 1e6:
+        raise MeasureError(f"{path} has no point at 2.44 GHz")
+    figure("nf_db", measure.noise_figure_db(float(inoise[at]) ** 2, 50.0, float(temperature)))
+    cpu(run)
+
+
+def lna_la(run):
+    emf = run.param("esource")
+    resonance = {}
+    gain = {}
+    for case in ("designed", "shorted"):
+        path, columns = run.data(f"lna_la_{case}.txt")
+        freq = np.real(column(columns, "frequency", path))
+        port = column(columns, "port", path)
+        reactance = np.imag(50.0 * port / (emf - port))
+
+        # input resonance: the first turn from capacitive to inductive
+        turns = np.flatnonzero((reactance[:-1] < 0) & (reactance[1:] >= 0))
+        if turns.size == 0:
+            raise MeasureError(f"{path}: the input does not resonate inside the sweep")
+        k = int(turns[0])
+        resonance[case] = freq[k] - reactance[k] * (freq[k + 1] - freq[k]) / (reactance[k + 1] - reactance[k])
+
+        if not freq[0] <= 2.44e9 <= freq[-1]:
+            raise MeasureError(f"{path}: the sweep does not reach 2.44 GHz")
+        lna = np.abs(column(columns, "lna", path)) / (emf / 2.0)
+        gain[case] = float(measure.db20(np.interp(2.44e9, freq, lna)))
+
+    figure("f0_ghz", resonance["designed"] / 1e9)
+    figure("f0_shorted_ghz", resonance["shorted"] / 1e9)
+    figure("f0_shift_mhz", (resonance["designed"] - resonance["shorted"]) / 1e6)
+    figure("gain_change_db", gain["designed"] - gain["shorted"])
     cpu(run)
 
 
@@ -84,35 +127,71 @@ def chan_cal(run):
     outd = column(columns, "outd", path)
     done = column(columns, "done", path)
     cmp_clock = column(columns, "cmpclk", path)
-    threshold = run.param("vddd_level") / 2.0
 
-    release = run.param("trelease")
-    rising = np.flatnonzero((done[:-1] < threshold) & (done[1:] >= threshold))
-    if rising.size == 0:
+    # logic levels follow the corner's vddd, which done reaches once set
+    level = float(np.max(done))
+    if level < 0.5:
         raise MeasureError("done never rises")
+    threshold = level / 2.0
+    rising = np.flatnonzero((done[:-1] < threshold) & (done[1:] >= threshold))
     t_done = float(time[rising[0] + 1])
-    figure("cal_us", (t_done - release) * 1e6)
+    figure("cal_us", (t_done - run.param("trelease")) * 1e6)
+    figure("code", round(float(column(columns, "code", path)[-1])))
 
-    f_lo = run.param("flo")
-    lo_start = run.param("tlo")
     before_start = run.param("tbefore")
     before_stop = run.param("tbefore_end")
-    figure("offset_before_mv", abs(measure.windowed_mean(time, outd, before_start, before_stop - before_start, 1)) * 1e3)
+    if before_stop > t_done:
+        raise MeasureError("the offset before calibration is taken after done")
+    before = measure.windowed_mean(time, outd, before_start, before_stop - before_start, 1)
+    figure("offset_before_mv", abs(before) * 1e3)
+
+    f_lo = run.param("flo")
     periods = int(round(run.param("tafter") * f_lo))
-    after = measure.windowed_mean(time, outd, lo_start + run.param("tsettle"), 1.0 / f_lo, periods)
+    after = measure.windowed_mean(time, outd, run.param("tlo_start") + run.param("tsettle"), 1.0 / f_lo, periods)
     figure("offset_after_mv", abs(after) * 1e3)
 
+    # the comparator clock must stop with done
     fires = time[1:][(cmp_clock[:-1] < threshold) & (cmp_clock[1:] >= threshold)]
-    fires = fires[fires < t_done]
-    if fires.size != 6:
-        raise MeasureError(f"the comparator fired {fires.size} times before done, not 6")
+    if fires.size != 6 or fires[-1] > t_done:
+        raise MeasureError(f"the comparator fired {fires.size} times, {np.sum(fires < t_done)} before done, not 6")
+
+    # distance from the value just before the sar samples the decision
     half = 0.5 / run.param("fclk")
     errors = [abs(np.interp(t, time, outd) - np.interp(t + half - 1e-9, time, outd)) for t in fires]
     figure("settle_mv", max(errors) * 1e3)
     cpu(run)
 
 
-HANDLERS = {"cpu": cpu, "lna_sp": lna_sp, "chan_rx": chan_rx, "chan_cal": chan_cal}
+def chan_nf(run):
+    """Friis estimate in voltage terms, both stages referred to the source EMF.
+
+    The lna stage gives its noise figure and its EMF-to-tank gain G1. The
+    baseband's output noise, with both phases high standing in for the
+    commutated termination, is referred to the tank by the ideal square-wave
+    conversion (2/pi) times the amplifier's gain Rf/R1, then to the EMF
+    through G1. The estimate leaves out the switches' conversion loss.
+    """
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    path, columns = run.data("chan_nf_lna.txt")
+    onoise = float(column(columns, "lna_onoise", path)[0])
+    inoise = float(column(columns, "lna_inoise", path)[0])
+    lna_nf = measure.noise_figure_db(inoise, 50.0, temp_c)
+    lna_gain_db = 10.0 * np.log10(onoise / inoise)
+
+    path, columns = run.data("chan_nf_bb.txt")
+    baseband = float(column(columns, "bb_onoise", path)[0])
+    conversion = 2.0 / np.pi * run.param("bb_gain")
+    excess = baseband / conversion**2 / (4.0 * measure.BOLTZMANN * measure.T0_KELVIN * 50.0)
+    baseband_nf = 10.0 * np.log10(1.0 + excess)
+
+    figure("lna_nf_db", lna_nf)
+    figure("lna_gain_db", lna_gain_db)
+    figure("bb_nf_db", baseband_nf)
+    figure("nf_db", measure.friis_db([lna_nf, baseband_nf], [lna_gain_db]))
+    cpu(run)
+
+
+HANDLERS = {"cpu": cpu, "lna_sp": lna_sp, "lna_noise": lna_noise, "lna_la": lna_la, "chan_rx": chan_rx, "chan_cal": chan_cal, "chan_nf": chan_nf}
 
 
 def main(argv):
