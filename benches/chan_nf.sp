@@ -50,7 +50,7 @@ let lna_inoise = inoise_spectrum
 wrdata chan_nf_lna.txt lna_onoise lna_inoise
 
 noise v(outb_p, outb_n) vrfb lin 1 10meg 10meg
-setplot noise3
+setplot noise2
 let bb_onoise = onoise_spectrum
 wrdata chan_nf_bb.txt bb_onoise
 rusage time
