@@ -8,7 +8,9 @@ export TMPDIR ?= /tmp
 
 all: build cal rx
 
-build:
+include flow/sar_cosim.mk
+
+build: sar-cosim
 
 # the main job: calibrate from reset, then receive with the code held
 cal: build

@@ -50,8 +50,8 @@ let sw_vov_mv = (vov_i + vov_q - abs(vov_i - vov_q))/2*1e3
 echo "sw_vov_mv = $&sw_vov_mv"
 
 * input tail headroom
-let tail_vds = abs(@m.xch.xbb.xmtail.msky130_fd_pr__pfet_01v8[vds])
-let tail_vdsat = abs(@m.xch.xbb.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_vds = abs(@m.xch.xbb.xnet.xmtail.msky130_fd_pr__pfet_01v8[vds])
+let tail_vdsat = abs(@m.xch.xbb.xnet.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_mv = (tail_vds - tail_vdsat)*1e3
 echo "tail_margin_mv = $&tail_margin_mv"
 rusage time

@@ -21,9 +21,9 @@ xmop1 out_n pb vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20
 xmop2 out_p pb vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.05
 
 * miller compensation with nulling resistors
-xcc1 x_n z_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc1 x_n z_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrz1 z_n out_n vss sky130_fd_pr__res_high_po w=2 l=2
-xcc2 x_p z_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 x_p z_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrz2 z_p out_p vss sky130_fd_pr__res_high_po w=2 l=2
 
 * common-mode sense, two pairs against vcm
@@ -52,9 +52,8 @@ cwpb pb vss 20f
 
 .ends thrax_bbamp_core
 
-.subckt thrax_bbamp vdda vss in_p in_n sum_p sum_n out_p out_n vcm ib cal
-
-xcore vdda vss sum_p sum_n out_p out_n vcm ib tail pb cmfb cmfb thrax_bbamp_core
+* tail, feedback, input short and vcm around the core
+.subckt thrax_bbamp_net vdda vss in_p in_n sum_p sum_n out_p out_n vcm cal tail pb
 
 * input tail, 150 ua
 xmtail tail pb vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.39
@@ -83,4 +82,10 @@ cwsum_p sum_p vss 10f
 cwsum_n sum_n vss 10f
 cwtail tail vss 10f
 
+.ends thrax_bbamp_net
+
+* the loops close at sum_p, sum_n and cmfb; bbamp_loop breaks them between the two parts
+.subckt thrax_bbamp vdda vss in_p in_n sum_p sum_n out_p out_n vcm ib cal
+xcore vdda vss sum_p sum_n out_p out_n vcm ib tail pb cmfb cmfb thrax_bbamp_core
+xnet vdda vss in_p in_n sum_p sum_n out_p out_n vcm cal tail pb thrax_bbamp_net
 .ends thrax_bbamp

@@ -1,0 +1,101 @@
+# Thrax
+
+Thrax is a 2.4 GHz direct-conversion receive channel on SKY130. An inductively degenerated cascode LNA, with an
+interstage coil La between the common-source and cascode devices and an added gate capacitance Cd, drives a
+double-balanced passive I mixer, with the Q mixer as a load. The I mixer feeds a two-stage fully differential
+baseband amplifier. At start-up a StrongARM comparator and a SAR in SystemVerilog set a 6-bit current trim DAC at the
+amplifier's summing nodes, which nulls the output offset. Every analog block is hand-written SPICE on the sky130A
+transistors, and the channel is simulated as transistors in ngspice, the SAR through d_cosim and Verilator.
+
+The channel works at every corner on the schematic. Calibration finds the wrong code (see Status), the layout, the
+Verilog-A model and the SAR's own benches are not built yet, and the rows that wait on them are listed in
+`signoff/pending`.
+
+```
+           Lg 2 nH (bench)       Ls, La, Ld: on-chip coils, lumped
+ port ─50Ω─ mmm ─ rfin ┐
+                   thrax_lna ── rf ──┬─ thrax_mixer (I) ═ bbi ═ thrax_bbamp ═ out_p/out_n ─┬─ next stage
+                   (M1, Cd, La, M2)  │       ║                  ║ sum_p/sum_n          │
+                                     │  loi_p/loi_n        thrax_trimdac ◄─ trim[5:0]  thrax_comp ─ cmp ─┐
+                                     └─ thrax_mixer (Q) ═ thrax_qload (vcm)       ▲                    │
+ LO (4 phases) ─ thrax_lobuf (I), thrax_lobuf (Q) ◄─ hold                          └── thrax_sar ◄──────┘
+ thrax_bias ─ ib_lna, ib_bb, ib_dac                                  clk 10 MHz, rst_n
+```
+
+## Results
+
+Figures come from the schematic (transistors with junction areas and estimated wire loads) unless marked. Each names
+the sign-off run that made it: `signoff run signoff/thrax.toml` on the commit that carries this table, whose table is
+left in `build/signoff/thrax/spec/table.md`. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the
+worst of 20 fixed-seed samples where the row has samples.
+
+RESULTS_TABLE
+
+The CI run (`bash .ci/run` on a clean clone) took CI_WALL on 8 cores.
+
+## Status
+
+STATUS_TEXT
+
+## Operation
+
+While receiving, the LNA is on and the LO runs at 50% duty. Each mixer switches the LNA output against rf_n, which is
+AC coupled to vdda, the rail that Ld returns to. The mixers are voltage mode: R1 (5 kohm) is large against the switch
+and tank impedances, and no capacitor sits on the mixer side of R1. The amplifier is inverting with a gain of
+Rf/R1 = 3.2 (10 dB), and its output common mode is held at vcm = 0.45 V.
+
+After reset the SAR asserts `cal`. The LNA is turned off, both LO buffers are held with lo_out_p high and lo_out_n low,
+and a switch across the amplifier's inputs is closed, so the amplifier sees the same noise gain as while receiving.
+The SAR waits 24 cycles of the 10 MHz clock for the bias and the loops to settle, then searches the code from the MSB,
+one bit a cycle. The code changes on the rising edge, the comparator fires on the falling edge, and the decision is
+sampled on the next rising edge. A trial bit is kept when the comparator reports out_p > out_n. The SAR then asserts
+`done`, releases `cal`, and stops its own clock and the comparator's through kit clock gates. rst_n must stay low until
+the supply is in range. The reset is synchronised (asynchronous assertion, release on the clock).
+
+## Interface
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| rfin | in | RF | LNA input, from the 50 ohm port through the bond wire |
+| out_p, out_n | out | vdda | differential baseband output, common mode 0.45 V |
+| lo_ip, lo_in, lo_qp, lo_qn | in | vdda | quadrature LO, 50% duty, 2.44 GHz |
+| clk | in | vddd | 10 MHz calibration clock |
+| clk_en, cmp_en | in | vddd | clock-gate enables from the SAR |
+| sar_clk | out | vddd | gated clock to the SAR |
+| cal | in | vddd | calibration state: LNA off, LO held, amplifier inputs shorted |
+| trim0 to trim5 | in | vddd | trim code, trim5 the MSB, reset code 100000 |
+| cmp | out | vdda | comparator decision, 1 when out_p > out_n |
+| vdda, vddd, vss | supply | | 1.71 to 1.89 V, vddd follows vdda |
+
+| SAR port | Direction | Description |
+|---|---|---|
+| clk | in | sar_clk |
+| rst_n | in | asynchronous reset, active low |
+| cmp | in | comparator decision |
+| trim[5:0] | out | trim code |
+| cal, cmp_en, clk_en, done | out | calibration state, comparator clock enable, SAR clock enable, search finished |
+
+## Files
+
+| Piece | File |
+|---|---|
+| Blocks | `cells/thrax_bias.sp`, `thrax_lna.sp`, `thrax_coil.sp`, `thrax_lobuf.sp`, `thrax_mixer.sp`, `thrax_qload.sp`, `thrax_bbamp.sp`, `thrax_trimdac.sp`, `thrax_comp.sp` |
+| Top level | `cells/thrax_channel.sp` (the blocks, the coils and the kit standard cells on vddd) |
+| SAR | `rtl/thrax_sar.sv`, its d_cosim wrapper `rtl/thrax_sar_cosim.sv`, built by `flow/sar_cosim.mk` |
+| Testbenches | `benches/*.sp`, with the port, LO, code and level sources in `benches/bench_parts.sp` |
+| Measurement library | `python/thrax/` (S11, tone amplitude, conversion gain, noise figure, offset, Friis), tests in `tests/` |
+| Sign-off | `signoff/thrax.toml`, the locked limits `signoff/thrax.limits.toml`, open items `signoff/pending` |
+| Documents | `doc/design_review.rst`, `doc/design_notes.md` |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Verilator and the sky130A
+PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the SAR library, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
+| `make check` | builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
+| `make tt`, `make ss_hot`, `make ss_cold`, `make ff_cold` | every bench at one corner |
+| `bash .ci/run` | installs what the check needs and runs `make check` |
