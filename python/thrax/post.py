@@ -165,7 +165,8 @@ def chan_cal(run):
 def chan_nf(run):
     """Friis estimate in voltage terms, both stages referred to the source EMF.
 
-    The lna stage gives its noise figure and its EMF-to-tank gain G1. The
+    ngspice gives densities in V/sqrt(Hz). The lna stage gives its noise
+    figure and its EMF-to-tank voltage gain G1, which enters Friis squared. The
     baseband's output noise, with both phases high standing in for the
     commutated termination, is referred to the tank by the ideal square-wave
     conversion (2/pi) times the amplifier's gain Rf/R1, then to the EMF
@@ -175,13 +176,13 @@ def chan_nf(run):
     path, columns = run.data("chan_nf_lna.txt")
     onoise = float(column(columns, "lna_onoise", path)[0])
     inoise = float(column(columns, "lna_inoise", path)[0])
-    lna_nf = measure.noise_figure_db(inoise, 50.0, temp_c)
-    lna_gain_db = 10.0 * np.log10(onoise / inoise)
+    lna_nf = measure.noise_figure_db(inoise**2, 50.0, temp_c)
+    lna_gain_db = 20.0 * np.log10(onoise / inoise)
 
     path, columns = run.data("chan_nf_bb.txt")
     baseband = float(column(columns, "bb_onoise", path)[0])
     conversion = 2.0 / np.pi * run.param("bb_gain")
-    excess = baseband / conversion**2 / (4.0 * measure.BOLTZMANN * measure.T0_KELVIN * 50.0)
+    excess = baseband**2 / conversion**2 / (4.0 * measure.BOLTZMANN * measure.T0_KELVIN * 50.0)
     baseband_nf = 10.0 * np.log10(1.0 + excess)
 
     figure("lna_nf_db", lna_nf)
