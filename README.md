@@ -7,9 +7,9 @@ baseband amplifier. At start-up a StrongARM comparator and a SAR in SystemVerilo
 amplifier's summing nodes, which nulls the output offset. Every analog block is hand-written SPICE on the sky130A
 transistors, and the channel is simulated as transistors in ngspice, the SAR through d_cosim and Verilator.
 
-The channel works at every corner on the schematic. Calibration finds the wrong code (see Status), the layout, the
-Verilog-A model and the SAR's own benches are not built yet, and the rows that wait on them are listed in
-`signoff/pending`.
+The channel receives and calibrates at every corner on the schematic. The trimmed offset still misses its limit at
+the slow corners (see Status). The layout, the Verilog-A model and the SAR's own benches are not built yet, and the
+rows that wait on them are listed in `signoff/pending`.
 
 ```
            Lg 2 nH (bench)       Ls, La, Ld: on-chip coils, lumped
@@ -29,13 +29,61 @@ the sign-off run that made it: `signoff run signoff/thrax.toml` on the commit th
 left in `build/signoff/thrax/spec/table.md`. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the
 worst of 20 fixed-seed samples where the row has samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| s11, S11 from 2.40 to 2.48 GHz | at most -7 dB | -12.2 dB | ff_cold | met |
+| lna_nf, LNA noise figure at 2.44 GHz | at most 5 dB | 3.61 dB | ss_hot | met |
+| conv_gain, conversion gain, every corner | at least 18 dB | 24.6 dB | ss_cold | met |
+| conv_gain_tt, conversion gain at tt | at least 18 dB | 25.0 dB | tt | met |
+| offset_trimmed, output offset while receiving after calibration | at most 15 mV | 22.3 mV | ss_hot sample 4 | missed, pending |
+| cal_time, reset release to done | at most 6 us | 3.15 us | ss_cold | met |
+| psrr, supply rejection at 1 MHz | at least 30 dB | 48.2 dB | tt sample 8 | met |
+| power, calibrated and receiving | at most 22 mW | 8.90 mW | tt | met |
+| bb_bandwidth, amplifier closed-loop bandwidth | at least 20 MHz | 24.7 MHz | ss_hot | met |
+| bb_stability, differential phase margin | at least 45 deg | 82.6 deg | ff_cold | met |
+| bb_cm_stability, common-mode phase margin | at least 45 deg | 50.6 deg | ff_cold | met |
+| bias_startup, bias within 5% after the ramp | at most 2 us | 0.39 us | ss_cold | met |
+| model_gain, model against transistors | at most 1 dB | | | not built, pending |
+| sar_bench, sar_reset, sar_routed, sar_setup, sar_hold, sar_derate | | | | not built, pending |
+| chan_nf (stretch), Friis estimate from .noise | at most 8 dB | 20.3 dB | ss_hot | missed |
+| lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.421 GHz | ff_cold | met |
+| offset_untrimmed (stretch), before calibration | reported | 28.8 mV | ss_cold sample 15 | measured |
+| la_f0_shift, la_gain_change (stretch) | reported | -2858 MHz, +2.97 dB | tt | measured |
+| iip3 (stretch), from the model | at least -15 dBm | | | not built |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| comp_offset, comparator offset, 1 sigma of 20 samples | at most 1.5 mV | 1.26 mV | tt |
+| in_cm_shift, amplifier input common mode above vcm | at most 60 mV | 6.4 mV | ss_cold |
+| switch_overdrive, least Vgs - Vth of the on mixer switches | at least 400 mV | 507 mV | ss_cold |
+| tail_headroom, Vds - Vdsat of the input tail | at least 100 mV | 295 mV | ss_cold |
+| iq_dc_match, I and Q mixer nodes | at most 20 mV | 6.4 mV | ss_cold |
+| dac_dnl, trim DAC | at most 0.5 LSB | 0.004 LSB | ss_hot |
+| dac_lsb, trim DAC step | 200 to 280 nA | 230 nA | ss_cold |
+| lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.04 mV | ss_hot |
+| bb_startup, output common mode after a ramp, from vdda, after a dip | at most 20 mV | 7.0 mV | ss_cold |
+
+The longest runs take 243 s (chan_rx) and 153 s (chan_cal) of CPU time each. The whole sign-off run took 1078 s
+on 8 cores.
 
 The CI run (`bash .ci/run` on a clean clone) took CI_WALL on 8 cores.
 
 ## Status
 
-STATUS_TEXT
+Every binding row that is built is met at every corner on the schematic but one. The trimmed offset
+(offset_trimmed) reaches 22.3 mV at ss_hot against 15 mV. Calibration itself works: at tt with no mismatch chan_cal ends
+at code 31, its waveform shows 1.9 mV of output offset while the LO is still held, and the output then moves by about
+-13 mV when the LO starts, which leaves 11.2 mV. Calibration can't see that shift because the LO is held while it runs. Its cause is not isolated yet.
+
+The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 17.9 to
+20.3 dB against the 8 dB stretch row. The LNA's own noise figure is 1.7 to 3.6 dB. The thermal noise of R1
+(4.6 kohm a side) dominates the baseband.
+
+Not built yet: the layout of the core (LNA, LO buffers and I mixer in one parent cell with their wires), the
+Verilog-A model with its model_fit bench and the two-tone IIP3, the SAR's own Verilator bench, its Icarus reset test
+and its OpenROAD flow, and the four planted faults. Each is a row of `signoff/pending`, which `make check` prints.
 
 ## Operation
 

@@ -1,0 +1,96 @@
+# Design notes
+
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from schematic
+simulations run by `signoff sim signoff/thrax.toml BENCH --corner CORNER` unless another run is named.
+
+## LNA and input match
+
+**Input resonance above 3.2 GHz.** A 40 x 40 um input DC block left too little series capacitance, and the input
+resonated above 3.2 GHz. The block is now 60 x 60 um.
+
+**Tank peak above 3.2 GHz and 30 dB of tuned gain.** With Ld at 5 nH the tank peaked above 3.2 GHz, and when retuned
+its gain reached 30 dB. Ld is 11.7 nH with 510 ohm across it, which sets the gain and the bandwidth of the tank.
+
+**Noise figure of 4.85 dB at ss_hot with the planned match.** The plan's Cd of 0.7 pF took too much of the input
+current away from M1. M1 is now 480 um wide, Cd is 0.3 pF and Ls is 3.2 nH, so Cgs carries most of the input
+capacitance. lna_noise then gave 2.61, 3.61, 2.57 and 1.73 dB at tt, ss_hot, ss_cold and ff_cold. This departs
+from the plan's match (Ls about 1.9 nH, Cd about 0.7 pF).
+
+**Capacitive input after raising Ls.** A larger Ls made the input impedance capacitive through the feedback of La
+and Cgd. Ls was brought back to 3.2 nH and the match was retuned with Cd.
+
+**La-shorted resonance outside the sweep.** lna_la found no peak with La shorted because the peak moved above
+the sweep. The bench sweeps 1 to 10 GHz.
+
+**Gain peak at the edges of the band.** lna_sp's gain peak moves from 2.35 GHz (ss, high R and C) to 2.52 GHz (ff, low
+R and C), which misses the lna_peak window of 2.40 to 2.48 GHz at the extremes in some runs. The row is a stretch row
+and stays open. S11 meets its limit across the band at every corner.
+
+## LO buffers and mixer
+
+**LO n path at 56% duty.** The NAND of the n path pulled down faster than the NOR of the p path rose, which stretched
+the n phase. The NAND's series pull-down is narrowed to 0.75 um, which brings both paths to the same duty cycle.
+
+**LO wire counted twice.** Estimated LO wire capacitance was put in both thrax_lobuf and thrax_channel. The cell's
+copies are removed, and the inter-cell wires are estimated in thrax_channel alone.
+
+**Hold droop read as a unit slip.** A true droop of 0.03 mV against a 100 mV limit looked to signoff like a missing
+prefix. lobuf_hold lists hold_droop_mv in `as_printed`.
+
+## Baseband amplifier, DAC and comparator
+
+**DAC common-mode current in Rf.** The DAC sourced its full common-mode current into the summing nodes, and the only
+DC return was Rf. chan_op read the amplifier's input common mode 61.8 mV above vcm at tt, against a limit of 60 mV,
+and the I and Q mixer nodes 61.8 mV apart. The DAC now sinks 1.5 units from each summing node, which cancels the
+common-mode part of its 63 units. chan_op now reads 3.1 mV for both.
+
+**Latched outputs in chan_cal.** In the first chan_cal run from the supply ramp, the outputs latched at -1.07 V
+differential from 1.2 us, the SAR drove the code to 0, and the offset was 1068 mV before and 1069 mV after. The same
+bench without the SAR settled normally, so the path into the latched state was not isolated. With the DAC's
+common-mode current cancelled, chan_cal at tt calibrates from the ramp (code 31, 3.15 us).
+
+**Outputs held at vdda.** A supply dip or ramp can leave both outputs near vdda. Rf then takes the inputs up, the
+PMOS pair cuts off, and the CMFB, which acts only on the first-stage loads, can't restore the outputs. Two lvt PMOS
+detectors compare each output with vcm and, when the output common mode is far above vcm, turn on NMOS pull-downs on
+both outputs. bbamp_start ramps the supply, starts from both outputs at vdda, and dips the supply to 0.8 V. All
+three reach vcm within 3.3 mV at tt.
+
+**Loop gain not reachable.** bbamp_loop first rebuilt the amplifier in the bench, which would drift from the cell,
+and could not name thrax_bbamp. The cell is now two subcircuits: thrax_bbamp_core (pair, loads, output stage,
+compensation, CMFB and pull-down) and thrax_bbamp_net (tail, R1, Rf, input short, vcm). thrax_bbamp joins them at
+sum_p, sum_n and the CMFB node, and bbamp_loop breaks the loops exactly there. A closed thrax_bbamp beside them checks
+that both give the same operating point.
+
+**Bandwidth with no margin.** With 22 x 22 um Miller capacitors, bbamp_ac gave 20.9 MHz at tt against a 20 MHz limit.
+At 15 x 15 um the common-mode loop's phase margin fell to 44.5 degrees. At 18 x 18 um the bandwidth is 32.7 MHz and the
+phase margins are 84 degrees (differential) and 56 degrees (common mode) at tt.
+
+**Cf left out.** The plan puts Cf across Rf. The closed loop already sets the bandwidth near the 20 MHz limit at the
+slow corners, and Cf would lower it further, so Cf is left out. No capacitor sits on the mixer side of R1.
+
+**Comparator offset of 4.5 mV.** With a 24 um2 lvt PMOS pair and a minimum-length latch, comp_offset gave 4.5 mV of
+sigma over 20 samples. The kit's lvt PMOS has about 14 mV um of threshold mismatch, twice the regular device's 7 mV um.
+The pair is now a regular-Vt PMOS of 64/2 um a side, and the latch devices are 1 um long, which gives 1.26 mV of sigma
+at tt. A 48/1.5 um pair with 4/1 um latch devices gave 1.70 mV. The decision takes 8.5 ns against 50 ns of settling.
+
+**Trimmed offset from LO self-mixing.** At tt with no mismatch, chan_cal ends at code 31 with 1.9 mV of output offset
+with the LO static, and the output moves by -13 mV when the LO starts, leaving 11.2 mV while receiving against a
+limit of 15 mV. The likely cause is LO leakage into the tank, mixed down by the I quad, which calibration can't see
+with the LO held. The cause was not isolated, and the shift is still open.
+
+## Benches and measurement
+
+**Noise estimate of 98 dB.** The chan_nf post read ngspice's noise densities as V^2/Hz, though ngspice gives V/sqrt(Hz),
+and chan_nf read its second noise run from the wrong plot (noise3 for noise2). Both are fixed. The Friis estimate at tt
+is 19.3 dB, with the LNA at 2.6 dB and 14.3 dB of gain from the source EMF to the tank. The baseband is referred to the
+tank at 33.5 dB, set by the thermal noise of R1 (4.6 kohm a side). The chan_nf row is a stretch row.
+
+**Comparator trip read from the first one.** The first comp_offset bench took the trip at the first decision that
+read one, which counts a stray early decision. It now counts the zeros over the whole ramp and takes the trip where a
+clean staircase would have them. The delay step also moved off the last ramp decision.
+
+**SAR library missing in CI.** The first CI run failed every chan_cal run because nothing built the d_cosim library.
+`make build` now builds it with Verilator through ngspice's vlnggen script (`flow/sar_cosim.mk`).
+
+**`pi` in decks.** `pi` is not defined in the parameter expressions of the decks that signoff writes. Decks use
+3.14159265.
