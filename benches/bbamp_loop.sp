@@ -4,7 +4,7 @@ thrax_bbamp differential and common-mode loop gain, receive and cal terminations
 * tian double injection: the differential loop breaks between the summing nodes and the pair gates,
 * the common-mode loop between the sense output and the load gates, one voltage run and one current run each
 
-.subckt bench_amp vdda vddd gp gn sp sn cmo cmi out_p out_n calon=0 lon=1.8
+.subckt bench_amp vdda vddd gp gn sp sn cmo cmi out_p out_n calon=0 lon=0
 
 xbias vdda 0 ib_lna ib_bb ib_dac thrax_bias
 xlnad ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -18,7 +18,7 @@ vcal scal 0 {calon}
 rcal scal cal 1k
 
 * mixer with its rf side on the tank, which is vdda at baseband
-vlop slop 0 1.8
+vlop slop 0 {vdd}
 vlon slon 0 {lon}
 rlop slop lop 100
 rlon slon lon 100
@@ -26,7 +26,7 @@ xmix vdda vdda lop lon in_p in_n 0 thrax_mixer
 
 * dac at mid code
 xdac vdda 0 d0 d1 d2 d3 d4 d5 ib_dac sp sn thrax_trimdac
-xcode d0 d1 d2 d3 d4 d5 bench_code code=32 level=1.8
+xcode d0 d1 d2 d3 d4 d5 bench_code code=32 level={vddd}
 
 * loads
 xcmp vdda 0 out_p out_n clk cmp thrax_comp
@@ -42,12 +42,12 @@ xlnad ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xamp vdda 0 in_p in_n sp sn out_p out_n vcm ib_bb cal thrax_bbamp
 vcal scal 0 0
 rcal scal cal 1k
-vlo slo 0 1.8
+vlo slo 0 {vdd}
 rlop slo lop 100
 rlon slo lon 100
 xmix vdda vdda lop lon in_p in_n 0 thrax_mixer
 xdac vdda 0 d0 d1 d2 d3 d4 d5 ib_dac sp sn thrax_trimdac
-xcode d0 d1 d2 d3 d4 d5 bench_code code=32 level=1.8
+xcode d0 d1 d2 d3 d4 d5 bench_code code=32 level={vddd}
 xcmp vdda 0 out_p out_n clk cmp thrax_comp
 xclk clk bench_level level=0
 cload_p out_p 0 1p

@@ -33,8 +33,8 @@ xbuf5 a5 0 0 vddd vddd d5 sky130_fd_sc_hd__buf_1
 xdut vdda 0 d0 d1 d2 d3 d4 d5 ib out_p out_n thrax_trimdac
 
 * summing nodes held at vcm, the sources read the current
-vsp sp 0 0.45
-vsn sn 0 0.45
+vsp sp 0 {vdd/4}
+vsn sn 0 {vdd/4}
 rsp out_p sp 100
 rsn out_n sn 100
 

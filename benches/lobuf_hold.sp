@@ -27,7 +27,7 @@ xmixi vdda vdda loi_p loi_n bbi_p bbi_n 0 thrax_mixer
 xmixq vdda vdda loq_p loq_n bbq_p bbq_n 0 thrax_mixer
 xiload 0 vcm bbi_p bbi_n thrax_qload
 xqload 0 vcm bbq_p bbq_n thrax_qload
-xvcm vcm bench_level level=0.45
+xvcm vcm bench_level level={vdd/4}
 
 .control
 set num_threads=1
