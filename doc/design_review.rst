@@ -36,7 +36,7 @@ First review
      - cal closes a kit switch across the amplifier inputs, so both states
        share the noise gain. The trimmed offset is measured while receiving.
      - chan_cal: offset_after_mv over 100 ns of running LO after done.
-       Met at tt (11.2 mV). Missed at the slow corners (22.3 mV at ss_hot sample 4), from a shift of about -13 mV when the LO starts, which is still open.
+       At most 9.6 mV over the 60 samples of ss_hot, ss_cold and ff_cold, once the LO buffers' skew was removed (see the design notes).
    * - 3
      - In the cal state the held switch, a DC block and Ld put a zero in the
        feedback factor near crossover, so the loop rings at the decisions.
@@ -64,7 +64,7 @@ First review
      - blocking
      - rf_n returns to vdda. chan_psrr runs receiving, with both LO phases of
        each quad high as the AC stand-in for commutation.
-     - chan_psrr at tt over 20 seeds. Worst sample 48.2 dB.
+     - chan_psrr at tt over 20 seeds. Worst sample 54.0 dB.
    * - 7
      - An input Q of 2 with a 2 nH bond wire needs 11 nH of Ls and gives a
        noise figure near 8.5 dB.
@@ -77,7 +77,7 @@ First review
      - budget
      - The bench LO is static until 6.2 us and runs for 200 ns. lobuf_hold
        shows the hold against a running LO.
-     - CPU time of every bench in the CI log; lobuf_hold. The longest runs are chan_rx (243 s) and chan_cal (153 s).
+     - CPU time of every bench in the CI log; lobuf_hold. The longest runs are chan_rx (234 s) and chan_cal (117 s) of CPU time, and the whole sign-off run takes 1024 s on 8 cores.
    * - 9
      - An unsynchronised reset release can let the SAR bits leave reset on
        different edges.
@@ -127,7 +127,7 @@ Second review
      - No bench runs the LO during hold, so a broken hold passes.
      - serious
      - lobuf_hold toggles the LO inputs with hold high on both buffers.
-     - lobuf_hold (hold_droop_mv). At most 0.04 mV from the rails at every corner.
+     - lobuf_hold (hold_droop_mv). At most 0.12 mV from the rails at every corner.
    * - 5
      - Once the cells are drawn, the wires between them are in no netlist.
      - moderate

@@ -7,9 +7,8 @@ baseband amplifier. At start-up a StrongARM comparator and a SAR in SystemVerilo
 amplifier's summing nodes, which nulls the output offset. Every analog block is hand-written SPICE on the sky130A
 transistors, and the channel is simulated as transistors in ngspice, the SAR through d_cosim and Verilator.
 
-The channel receives and calibrates at every corner on the schematic. The trimmed offset still misses its limit at
-the slow corners (see Status). The layout, the Verilog-A model and the SAR's own benches are not built yet, and the
-rows that wait on them are listed in `signoff/pending`.
+The channel receives and calibrates at every corner on the schematic. The layout, the Verilog-A model and the SAR's
+own benches are not built yet, and the rows that wait on them are listed in `signoff/pending`.
 
 ```
            Lg 2 nH (bench)       Ls, La, Ld: on-chip coils, lumped
@@ -33,12 +32,12 @@ worst of 20 fixed-seed samples where the row has samples.
 |---|---|---|---|---|
 | s11, S11 from 2.40 to 2.48 GHz | at most -7 dB | -12.2 dB | ff_cold | met |
 | lna_nf, LNA noise figure at 2.44 GHz | at most 5 dB | 3.61 dB | ss_hot | met |
-| conv_gain, conversion gain, every corner | at least 18 dB | 24.6 dB | ss_cold | met |
+| conv_gain, conversion gain, every corner | at least 18 dB | 24.7 dB | ss_cold | met |
 | conv_gain_tt, conversion gain at tt | at least 18 dB | 25.0 dB | tt | met |
-| offset_trimmed, output offset while receiving after calibration | at most 15 mV | 22.3 mV | ss_hot sample 4 | missed, pending |
+| offset_trimmed, output offset while receiving after calibration | at most 15 mV | 9.6 mV | ss_hot sample 17 | met |
 | cal_time, reset release to done | at most 6 us | 3.15 us | ss_cold | met |
-| psrr, supply rejection at 1 MHz | at least 30 dB | 48.2 dB | tt sample 8 | met |
-| power, calibrated and receiving | at most 22 mW | 8.90 mW | tt | met |
+| psrr, supply rejection at 1 MHz | at least 30 dB | 54.0 dB | tt sample 4 | met |
+| power, calibrated and receiving | at most 22 mW | 8.92 mW | tt | met |
 | bb_bandwidth, amplifier closed-loop bandwidth | at least 20 MHz | 24.7 MHz | ss_hot | met |
 | bb_stability, differential phase margin | at least 45 deg | 82.6 deg | ff_cold | met |
 | bb_cm_stability, common-mode phase margin | at least 45 deg | 50.6 deg | ff_cold | met |
@@ -47,7 +46,7 @@ worst of 20 fixed-seed samples where the row has samples.
 | sar_bench, sar_reset, sar_routed, sar_setup, sar_hold, sar_derate | | | | not built, pending |
 | chan_nf (stretch), Friis estimate from .noise | at most 8 dB | 20.3 dB | ss_hot | missed |
 | lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.421 GHz | ff_cold | met |
-| offset_untrimmed (stretch), before calibration | reported | 28.8 mV | ss_cold sample 15 | measured |
+| offset_untrimmed (stretch), before calibration | reported | 35.2 mV | ss_cold sample 12 | measured |
 | la_f0_shift, la_gain_change (stretch) | reported | -2858 MHz, +2.97 dB | tt | measured |
 | iip3 (stretch), from the model | at least -15 dBm | | | not built |
 
@@ -62,20 +61,19 @@ The project's own rows, from the same run:
 | iq_dc_match, I and Q mixer nodes | at most 20 mV | 6.4 mV | ss_cold |
 | dac_dnl, trim DAC | at most 0.5 LSB | 0.004 LSB | ss_hot |
 | dac_lsb, trim DAC step | 200 to 280 nA | 230 nA | ss_cold |
-| lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.04 mV | ss_hot |
+| lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.12 mV | ss_hot |
 | bb_startup, output common mode after a ramp, from vdda, after a dip | at most 20 mV | 7.0 mV | ss_cold |
 
-The longest runs take 243 s (chan_rx) and 153 s (chan_cal) of CPU time each. The whole sign-off run took 1078 s
+The longest runs take 234 s (chan_rx) and 117 s (chan_cal) of CPU time each. The whole sign-off run took 1024 s
 on 8 cores.
 
 The CI run (`bash .ci/run` on a clean clone) took CI_WALL on 8 cores.
 
 ## Status
 
-Every binding row that is built is met at every corner on the schematic but one. The trimmed offset
-(offset_trimmed) reaches 22.3 mV at ss_hot against 15 mV. Calibration itself works: at tt with no mismatch chan_cal ends
-at code 31, its waveform shows 1.9 mV of output offset while the LO is still held, and the output then moves by about
--13 mV when the LO starts, which leaves 11.2 mV. Calibration can't see that shift because the LO is held while it runs. Its cause is not isolated yet.
+Every binding row that is built is met at every corner on the schematic. Calibration ends 3.15 us after reset at
+every corner, and the trimmed offset while receiving is at most 9.6 mV over the 60 samples of the slow and fast
+corners, against 15 mV.
 
 The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 17.9 to
 20.3 dB against the 8 dB stretch row. The LNA's own noise figure is 1.7 to 3.6 dB. The thermal noise of R1
@@ -91,6 +89,10 @@ While receiving, the LNA is on and the LO runs at 50% duty. Each mixer switches 
 AC coupled to vdda, the rail that Ld returns to. The mixers are voltage mode: R1 (5 kohm) is large against the switch
 and tank impedances, and no capacitor sits on the mixer side of R1. The amplifier is inverting with a gain of
 Rf/R1 = 3.2 (10 dB), and its output common mode is held at vcm = 0.45 V.
+
+The p and n phases of each LO pair must reach the pins matched in time. Skew between them leaks LO into the tank,
+which is resonant at the LO, and the I quad mixes it to an output offset that calibration can't see with the LO held.
+A run at tt with 7.6 ps of skew at the mixer gates moved the output by 14.4 mV, about 2 mV per ps.
 
 After reset the SAR asserts `cal`. The LNA is turned off, both LO buffers are held with lo_out_p high and lo_out_n low,
 and a switch across the amplifier's inputs is closed, so the amplifier sees the same noise gain as while receiving.

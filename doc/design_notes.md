@@ -22,9 +22,9 @@ and Cgd. Ls was brought back to 3.2 nH and the match was retuned with Cd.
 **La-shorted resonance outside the sweep.** lna_la found no peak with La shorted because the peak moved above
 the sweep. The bench sweeps 1 to 10 GHz.
 
-**Gain peak at the edges of the band.** lna_sp's gain peak moves from 2.35 GHz (ss, high R and C) to 2.52 GHz (ff, low
-R and C), which misses the lna_peak window of 2.40 to 2.48 GHz at the extremes in some runs. The row is a stretch row
-and stays open. S11 meets its limit across the band at every corner.
+**Gain peak at the edges of the band.** In an early LNA run with a stand-in for the mixer load, the gain peak moved
+from 2.35 GHz (ss, high R and C) to 2.52 GHz (ff, low R and C), outside the lna_peak window of 2.40 to 2.48 GHz. With
+the mixers as the load, the sign-off runs place it between 2.421 and 2.451 GHz at the four corners.
 
 ## LO buffers and mixer
 
@@ -73,10 +73,22 @@ sigma over 20 samples. The kit's lvt PMOS has about 14 mV um of threshold mismat
 The pair is now a regular-Vt PMOS of 64/2 um a side, and the latch devices are 1 um long, which gives 1.26 mV of sigma
 at tt. A 48/1.5 um pair with 4/1 um latch devices gave 1.70 mV. The decision takes 8.5 ns against 50 ns of settling.
 
-**Trimmed offset from LO self-mixing.** At tt with no mismatch, chan_cal ends at code 31 with 1.9 mV of output offset
-with the LO static, and the output moves by -13 mV when the LO starts, leaving 11.2 mV while receiving against a
-limit of 15 mV. The likely cause is LO leakage into the tank, mixed down by the I quad, which calibration can't see
-with the LO held. The cause was not isolated, and the shift is still open.
+**Output offset from LO skew.** At tt with no mismatch, chan_cal ended at code 31, and its waveform showed the output
+move by -13 mV when the LO started, which left 11.2 mV while receiving. The full sign-off run then missed
+offset_trimmed at the slow corners (22.3 mV at ss_hot sample 4). The p phase of each LO buffer came through a NOR and
+the n phase through a NAND, and lo_n led lo_p by about 7 ps. The sum of the two phases then had a 127 mV component at
+the LO frequency, which the switch gates coupled into the ring node and the tank (5.6 mV at the LO on xch.rf), and the
+I quad mixed it down to DC. With exactly complementary drive at the mixer gates the shift vanished, and the same drive
+with lo_n 7.6 ps early brought it back (-14.4 mV). About 8 mV of it came from the I buffer and 6 mV from the Q buffer
+through the shared tank. Both paths of the buffer are now two NORs and two inverters, and hold forces the p path at
+its first NOR and the n path at its second. In copies of the chan_rx deck at tt (code 32), the LO component on xch.rf
+fell from 5.45 mV to 0.03 mV and offset_rx_mv from 15.5 mV to 1.7 mV, with 0.04 dB less gain and 0.3% more power. In the
+next full sign-off run, chan_cal at tt ended at code 31 with 1.9 mV while receiving, and offset_trimmed was at most
+9.6 mV over its 60 samples (ss_hot sample 17).
+
+**Hold bounce skewing the LO.** In a first version of that fix, hold drove the inner PMOS of a NOR, and its on-state
+gate capacitance kicked the weak hold line by 117 mV at every LO edge, which left 1.1 degrees of skew (1.25 mV at the
+output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 28 mV with 0.06 degrees of skew.
 
 ## Benches and measurement
 
