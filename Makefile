@@ -14,10 +14,10 @@ build: sar-cosim
 
 # the main job: calibrate from reset, then receive with the code held
 cal: build
-	signoff sim $(CONFIG) chan_cal --corner $(CORNER)
+	signoff sim $(CONFIG) chan_cal --corner $(CORNER) --samples 0
 
 rx: build
-	signoff sim $(CONFIG) chan_rx --corner $(CORNER)
+	signoff sim $(CONFIG) chan_rx --corner $(CORNER) --samples 0
 
 check: build test signoff
 

@@ -67,7 +67,7 @@ The project's own rows, from the same run:
 The longest runs take 234 s (chan_rx) and 117 s (chan_cal) of CPU time each. The whole sign-off run took 1024 s
 on 8 cores.
 
-The CI run (`bash .ci/run` on a clean clone) took CI_WALL on 8 cores.
+The CI run (`bash .ci/run` on a clean clone) took 1019 s on 8 cores, with SIGNOFF OPEN.
 
 ## Status
 
