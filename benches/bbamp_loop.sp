@@ -4,14 +4,10 @@ thrax_bbamp differential and common-mode loop gain, receive and cal terminations
 * tian double injection: the differential loop breaks between the summing nodes and the pair gates,
 * the common-mode loop between the sense output and the load gates, one voltage run and one current run each
 
-.subckt bench_amp vdda vddd gp gn sp sn cmo cmi out_p out_n calon=0 lon=0
-
+* what surrounds the amplifier in the channel: bias, mixer, dac, comparator and 1 pf a side
+.subckt bench_env vdda vddd in_p in_n sp sn out_p out_n ib_bb cal calon=0 lon=0
 xbias vdda 0 ib_lna ib_bb ib_dac thrax_bias
 xlnad ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* the amplifier from its two parts, with the loops brought out
-xcore vdda 0 gp gn out_p out_n vcm ib_bb tail pb cmo cmi thrax_bbamp_core
-xnet vdda 0 in_p in_n sp sn out_p out_n vcm cal tail pb thrax_bbamp_net
 
 * cal level through a kit-sized driver resistance
 vcal scal 0 {calon}
@@ -33,25 +29,19 @@ xcmp vdda 0 out_p out_n clk cmp thrax_comp
 xclk clk bench_level level=0
 cload_p out_p 0 1p
 cload_n out_n 0 1p
+.ends bench_env
+
+* the amplifier from its two parts, with the loops brought out
+.subckt bench_amp vdda vddd gp gn sp sn cmo cmi out_p out_n calon=0 lon=0
+xenv vdda vddd in_p in_n sp sn out_p out_n ib_bb cal bench_env calon={calon} lon={lon}
+xcore vdda 0 gp gn out_p out_n vcm ib_bb tail pb cmo cmi thrax_bbamp_core
+xnet vdda 0 in_p in_n sp sn out_p out_n vcm cal tail pb thrax_bbamp_net
 .ends bench_amp
 
 * the cell itself, closed, in the receive termination; its operating point must match the parts'
 .subckt bench_cell vdda vddd out_p out_n
-xbias vdda 0 ib_lna ib_bb ib_dac thrax_bias
-xlnad ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xenv vdda vddd in_p in_n sp sn out_p out_n ib_bb cal bench_env calon=0 lon={vdd}
 xamp vdda 0 in_p in_n sp sn out_p out_n vcm ib_bb cal thrax_bbamp
-vcal scal 0 0
-rcal scal cal 1k
-vlo slo 0 {vdd}
-rlop slo lop 100
-rlon slo lon 100
-xmix vdda vdda lop lon in_p in_n 0 thrax_mixer
-xdac vdda 0 d0 d1 d2 d3 d4 d5 ib_dac sp sn thrax_trimdac
-xcode d0 d1 d2 d3 d4 d5 bench_code code=32 level={vddd}
-xcmp vdda 0 out_p out_n clk cmp thrax_comp
-xclk clk bench_level level=0
-cload_p out_p 0 1p
-cload_n out_n 0 1p
 .ends bench_cell
 
 vsa vdda 0 {vdd}

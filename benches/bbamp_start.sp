@@ -3,6 +3,7 @@ thrax_bbamp start-up in the channel: supply ramp, outputs starting at vdda, supp
 .include bench_parts.sp
 
 .param tramp=1u tdip=1.5u tdip_len=0.4u vdip=0.8 tstop=5u
+.csparam tstop={tstop}
 
 * one channel in the cal state of reset, supplies from the given rails
 .subckt bench_reset vdda vddd out_p out_n
@@ -48,7 +49,7 @@ xdip vdda3 vddd3 out_p3 out_n3 bench_reset
 .control
 set num_threads=1
 save v(out_p1) v(out_n1) v(xramp.xch.vcm) v(out_p2) v(out_n2) v(xhigh.xch.vcm) v(out_p3) v(out_n3) v(xdip.xch.vcm)
-tran 2n 5u
+tran 2n $&tstop
 
 * output common mode from vcm at the end
 let err1 = abs((v(out_p1) + v(out_n1))/2 - v(xramp.xch.vcm))

@@ -2,10 +2,15 @@ thrax_comp input offset from a slow differential ramp over clocked decisions
 
 .option method=gear
 
-.param vcm=0.45 span=8m step=0.1m
+.param vcm={vdd/4} span=8m step=0.1m
 .param count={2*span/step}
 .param tfirst=50n period=100n
 .param tramp={tfirst + count*period}
+.csparam count={count}
+.csparam period={period}
+.csparam tfirst={tfirst}
+.csparam tstep={step}
+.csparam tstop={tramp + 4*period}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -38,11 +43,7 @@ xload out 0 0 vddd vddd out_b sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(cmp_clk) v(out) v(in_p) v(in_n) v(vdda)
-let count = 160
-let period = 100n
-let tfirst = 50n
-let tstep = 0.1m
-tran 0.2n 16.45u
+tran 0.2n $&tstop
 
 * decision k fires at tfirst + k period and is read 45 ns later
 * the trip is where the ramp has had as many zeros as the staircase would, which averages over the decisions near it

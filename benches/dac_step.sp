@@ -6,9 +6,10 @@ thrax_trimdac code steps into the summing-node bias
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* 20 ua bias until thrax_bias drives it
-iib vdda ib 20u
-rib vdda ib 1meg
+* bias from the block itself, so the step follows it across corners; its other outputs see their mirrors
+xbias vdda 0 ib_lna ib_bb ib thrax_bias
+xlnad ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbbd ib_bb ib_bb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * binary counter, one code every 100 ns
 vc0 c0 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)

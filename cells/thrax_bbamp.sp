@@ -21,7 +21,7 @@ xmop1 out_n pb vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20
 xmop2 out_p pb vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.05
 
 * miller compensation with nulling resistors
-xcc1 x_n z_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc1 x_n z_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 22 um left no bandwidth margin, 15 um cost the cm loop its phase margin
 xrz1 z_n out_n vss sky130_fd_pr__res_high_po w=2 l=2
 xcc2 x_p z_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrz2 z_p out_p vss sky130_fd_pr__res_high_po w=2 l=2

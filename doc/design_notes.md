@@ -92,6 +92,16 @@ output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 
 
 ## Benches and measurement
 
+**DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
+across corners, and it read 230 to 238 nA at every corner. With thrax_bias in the bench, the step is 233 nA at tt,
+215 nA at ss_hot, 147 nA at ss_cold and 247 nA at ff_cold, so ss_cold misses the 200 to 280 nA row. The beta
+multiplier's current falls from 20.7 uA to 13.3 uA at ss_cold (high R at -40 C). Calibration still meets its rows
+there, because the untrimmed offset stays inside the smaller range. The row is pending until the bias is made to track
+Rf.
+
+**Comparator figures lost between plots.** After `linearize` the threshold vector lived in the new plot, and the delay
+measures in the first plot failed for want of it. The deck defines it again after `setplot`.
+
 **Noise estimate of 98 dB.** The chan_nf post read ngspice's noise densities as V^2/Hz, though ngspice gives V/sqrt(Hz),
 and chan_nf read its second noise run from the wrong plot (noise3 for noise2). Both are fixed. The Friis estimate at tt
 is 19.3 dB, with the LNA at 2.6 dB and 14.3 dB of gain from the source EMF to the tank. The baseband is referred to the
