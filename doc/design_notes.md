@@ -29,7 +29,8 @@ the mixers as the load, the sign-off runs place it between 2.421 and 2.451 GHz a
 ## LO buffers and mixer
 
 **LO n path at 56% duty.** The NAND of the n path pulled down faster than the NOR of the p path rose, which stretched
-the n phase. The NAND's series pull-down is narrowed to 0.75 um, which brings both paths to the same duty cycle.
+the n phase. The NAND's series pull-down was narrowed to 0.75 um. That buffer was later rebuilt with both phases
+through the same gates (see the output offset from LO skew).
 
 **LO wire counted twice.** Estimated LO wire capacitance was put in both thrax_lobuf and thrax_channel. The cell's
 copies are removed, and the inter-cell wires are estimated in thrax_channel alone.
@@ -49,11 +50,13 @@ differential from 1.2 us, the SAR drove the code to 0, and the offset was 1068 m
 bench without the SAR settled normally, so the path into the latched state was not isolated. With the DAC's
 common-mode current cancelled, chan_cal at tt calibrates from the ramp (code 31, 3.15 us).
 
-**Outputs held at vdda.** A supply dip or ramp can leave both outputs near vdda. Rf then takes the inputs up, the
-PMOS pair cuts off, and the CMFB, which acts only on the first-stage loads, can't restore the outputs. Two lvt PMOS
+**Outputs held at vdda.** The plan's review found that a supply dip or ramp could leave both outputs near vdda. Rf
+then takes the inputs up, the PMOS pair cuts off, and the CMFB, which acts only on the first-stage loads, can't
+restore the outputs. Two lvt PMOS
 detectors compare each output with vcm and, when the output common mode is far above vcm, turn on NMOS pull-downs on
 both outputs. bbamp_start ramps the supply, starts from both outputs at vdda, and dips the supply to 0.8 V. All
-three reach vcm within 3.3 mV at tt.
+three reach vcm within 3.3 mV at tt. A copy of that netlist without the pull-downs also recovered, so the latched
+state was not reproduced in this design, and the pull-downs stay as a guard.
 
 **Loop gain not reachable.** bbamp_loop first rebuilt the amplifier in the bench, which would drift from the cell,
 and could not name thrax_bbamp. The cell is now two subcircuits: thrax_bbamp_core (pair, loads, output stage,
@@ -62,8 +65,9 @@ sum_p, sum_n and the CMFB node, and bbamp_loop breaks the loops exactly there. A
 that both give the same operating point.
 
 **Bandwidth with no margin.** With 22 x 22 um Miller capacitors, bbamp_ac gave 20.9 MHz at tt against a 20 MHz limit.
-At 15 x 15 um the common-mode loop's phase margin fell to 44.5 degrees. At 18 x 18 um the bandwidth is 32.7 MHz and the
-phase margins are 84 degrees (differential) and 56 degrees (common mode) at tt.
+At 15 x 15 um the common-mode loop's phase margin fell to 44.5 degrees. At 18 x 18 um, with the resized comparator as
+the load, the sign-off run gives 33.3 MHz and phase margins of 83.6 degrees (differential) and 55.1 degrees (common
+mode) at tt, and 24.7 MHz at ss_hot.
 
 **Cf left out.** The plan puts Cf across Rf. The closed loop already sets the bandwidth near the 20 MHz limit at the
 slow corners, and Cf would lower it further, so Cf is left out. No capacitor sits on the mixer side of R1.
@@ -95,9 +99,8 @@ output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 
 **DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
 across corners, and it read 230 to 238 nA at every corner. With thrax_bias in the bench, the step is 233 nA at tt,
 215 nA at ss_hot, 147 nA at ss_cold and 247 nA at ff_cold, so ss_cold misses the 200 to 280 nA row. The beta
-multiplier's current falls from 20.7 uA to 13.3 uA at ss_cold (high R at -40 C). Calibration still meets its rows
-there, because the untrimmed offset stays inside the smaller range. The row is pending until the bias is made to track
-Rf.
+multiplier's current falls from 20.7 uA to 13.3 uA at ss_cold (high R at -40 C). The calibration rows are still met
+there in the sign-off run. The row is pending until the bias is made to track Rf.
 
 **Comparator figures lost between plots.** After `linearize` the threshold vector lived in the new plot, and the delay
 measures in the first plot failed for want of it. The deck defines it again after `setplot`.
