@@ -8,7 +8,7 @@
 * p path, nor forced by hold
 xp0_n1 gate_p lo_in_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xp0_n2 gate_p hold vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xp0_p1 p0_mid hold vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xp0_p1 p0_mid hold vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ two in series, so four times the nfet
 xp0_p2 gate_p lo_in_p p0_mid vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * p path, nor with its spare input tied low; 2.8 um pfets set 50% duty
