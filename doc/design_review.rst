@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, and again later by reading
 alone. Each failing case below was worked through step by step, the plan was
 changed to remove it, and a bench or run now covers it. Figures come from
-``signoff run signoff/thrax.toml`` on the schematic, worst over tt, ss_hot,
-ss_cold and ff_cold, unless marked otherwise.
+``bash .ci/run`` on a clean clone of commit 3840d8d (its ``signoff run
+signoff/thrax.toml``) on the schematic, worst over tt, ss_hot, ss_cold and
+ff_cold, unless marked otherwise.
 
 First review
 ------------
@@ -77,7 +78,7 @@ First review
      - budget
      - The bench LO is static until 6.2 us and runs for 200 ns. lobuf_hold
        shows the hold against a running LO.
-     - CPU time of every bench in the CI log; lobuf_hold. The longest runs are chan_rx (234 s) and chan_cal (117 s) of CPU time, and the whole sign-off run takes 1024 s on 8 cores.
+     - CPU time of every bench in the CI log; lobuf_hold. The longest runs are chan_rx (231 s) and chan_cal (114 s) of CPU time, and the whole CI run takes 1012 s on 8 cores.
    * - 9
      - An unsynchronised reset release can let the SAR bits leave reset on
        different edges.

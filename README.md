@@ -23,9 +23,9 @@ own benches are not built yet, and the rows that wait on them are listed in `sig
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads) unless marked. Each names
-the sign-off run that made it: `signoff run signoff/thrax.toml` on the commit that carries this table, whose table is
-left in `build/signoff/thrax/spec/table.md`. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the
+Figures come from the schematic (transistors with junction areas and estimated wire loads). All of them were made by
+one run: `bash .ci/run` on a clean clone of commit 3840d8d, whose `signoff run signoff/thrax.toml` leaves its table in
+`build/signoff/thrax/spec/table.md`. Later commits changed documents and comments only. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the
 worst of 20 fixed-seed samples where the row has samples.
 
 | Row | Limit | Worst | Where | Status |
@@ -59,21 +59,24 @@ The project's own rows, from the same run:
 | switch_overdrive, least Vgs - Vth of the on mixer switches | at least 400 mV | 507 mV | ss_cold |
 | tail_headroom, Vds - Vdsat of the input tail | at least 100 mV | 295 mV | ss_cold |
 | iq_dc_match, I and Q mixer nodes | at most 20 mV | 6.4 mV | ss_cold |
-| dac_dnl, trim DAC | at most 0.5 LSB | 0.004 LSB | ss_hot |
-| dac_lsb, trim DAC step | 200 to 280 nA | 230 nA | ss_cold |
+| dac_dnl, trim DAC | at most 0.5 LSB | 0.003 LSB | ss_hot |
+| dac_lsb, trim DAC step | 200 to 280 nA | 147 nA, missed, pending | ss_cold |
 | lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.12 mV | ss_hot |
 | bb_startup, output common mode after a ramp, from vdda, after a dip | at most 20 mV | 7.0 mV | ss_cold |
 
-The longest runs take 234 s (chan_rx) and 117 s (chan_cal) of CPU time each. The whole sign-off run took 1024 s
-on 8 cores.
+The longest runs take 231 s (chan_rx) and 114 s (chan_cal) of CPU time each.
 
-The CI run (`bash .ci/run` on a clean clone) took 1019 s on 8 cores, with SIGNOFF OPEN.
+That CI run took 1012 s on 8 cores and ended SIGNOFF OPEN.
 
 ## Status
 
 Every binding row that is built is met at every corner on the schematic. Calibration ends 3.15 us after reset at
 every corner, and the trimmed offset while receiving is at most 9.6 mV over the 60 samples of the slow and fast
 corners, against 15 mV.
+
+One of the project's own rows is missed. The trim DAC's step falls to 147 nA at ss_cold, against 200 to 280 nA,
+because the beta-multiplier bias falls from 20.7 uA to 13.3 uA there. The step should track Rf, and the bias does
+not yet.
 
 The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 17.9 to
 20.3 dB against the 8 dB stretch row. The LNA's own noise figure is 1.7 to 3.6 dB. The thermal noise of R1
