@@ -8,7 +8,8 @@ export TMPDIR ?= /tmp
 
 all: build cal rx
 
-include flow/sar_cosim.mk
+include flow/sar_cosim.mk flow/layout.mk
+-include flow/sweeps.mk
 
 build: sar-cosim
 

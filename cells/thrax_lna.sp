@@ -27,11 +27,4 @@ xcas_on g2 en_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xcas_off g2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_off ib en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring
-cw_g1 g1 vss 10f
-cw_d1 d1 vss 10f
-cw_s2 s2 vss 10f
-cw_out out vss 15f
-cw_src src vss 10f
-
 .ends thrax_lna

@@ -41,8 +41,4 @@ xn2_p n2 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xn3_n lo_out_n n2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.73 as=1.45 pd=5.58 ps=11.16
 xn3_p lo_out_n n2 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* wiring
-cw_in_p lo_in_p vss 5f
-cw_in_n lo_in_n vss 5f
-
 .ends thrax_lobuf

@@ -11,10 +11,4 @@ xsw2 ring_p lo_n bb_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 a
 xsw3 ring_n lo_n bb_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xsw4 ring_n lo_p bb_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* wiring
-cw_ring_p ring_p vss 5f
-cw_ring_n ring_n vss 5f
-cw_bb_p bb_p vss 3f
-cw_bb_n bb_n vss 3f
-
 .ends thrax_mixer
