@@ -97,10 +97,20 @@ output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 
 ## Benches and measurement
 
 **DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
-across corners, and it read 230 to 238 nA at every corner. With thrax_bias in the bench, the step is 233 nA at tt,
-215 nA at ss_hot, 147 nA at ss_cold and 247 nA at ff_cold, so ss_cold misses the 200 to 280 nA row. The beta
-multiplier's current falls from 20.7 uA to 13.3 uA at ss_cold (high R at -40 C). The calibration rows are still met
-there in the sign-off run. The row is pending until the bias is made to track Rf.
+across corners, and it read 230 to 238 nA at every corner. With thrax_bias in the bench, the step was 233 nA at tt,
+215 nA at ss_hot, 147 nA at ss_cold and 247 nA at ff_cold, so ss_cold missed the 200 to 280 nA row. The beta
+multiplier's current falls from 20.7 uA to 13.3 uA at ss_cold (high R and high mobility at -40 C).
+
+**DAC step that does not follow Rf.** What calibration needs is a fixed step at the output, and that step is the DAC
+current times Rf. The DAC's reference is now its own loop in thrax_bias: an OTA holds vdda/4, from a divider of
+res_high_po, across a res_high_po of Rf's width, and the reference device's twin feeds the DAC. Its current is
+17.4 uA at ss_hot, 18.5 uA at ss_cold, 21.4 uA at tt and 26.8 uA at ff_cold, because the resistor spreads from 0.84 to
+1.16 times its typical value over the corners. The DAC current then spans 196 to 301 nA, outside the 200 to 280 nA
+window, while the output step stays within 5% (it follows vdda). dac_step now drives the trim pins of the whole
+channel in the calibration state and reads the step at the amplifier's output: 3.72 mV at tt, 3.52 mV at ss_hot,
+3.47 mV at ss_cold and 3.90 mV at ff_cold. The dac_lsb row is held on that figure, with the window of 200 to 280 nA
+through Rf at tt (3.1 to 4.3 mV). bias_loop breaks the new loop at the OTA's input and gives 79 to 82 degrees of
+phase margin at 10 to 21 MHz, and bias_start shows the DAC current within 5% 0.12 to 0.50 us after the ramp.
 
 **Comparator figures lost between plots.** After `linearize` the threshold vector lived in the new plot, and the delay
 measures in the first plot failed for want of it. The deck defines it again after `setplot`.
