@@ -94,6 +94,24 @@ next full sign-off run, chan_cal at tt ended at code 31 with 1.9 mV while receiv
 gate capacitance kicked the weak hold line by 117 mV at every LO edge, which left 1.1 degrees of skew (1.25 mV at the
 output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 28 mV with 0.06 degrees of skew.
 
+## Channel noise figure
+
+**Stretch row out of reach.** chan_nf's Friis estimate is 19.7 dB at tt on the schematic, against the 8 dB stretch
+row. The .noise run of the baseband stage (both LO phases high) gives 86.6 nV/sqrt(Hz) differential at the output at
+10 MHz. The two first-stage NMOS loads of the amplifier give 45 nV each (thermal 37 nV, flicker 26 nV), R1 26 nV a
+side, the input pair 20 nV a side, Rf 15 nV a side and the DAC's common-mode sinks 14 nV a side. Three attempts were
+made at tt in copies of the cells, each against the same chan_nf and a chan_rx for the gain:
+
+| Attempt | Change | chan_nf (dB) | chan_rx gain_db (dB) | Why not adopted |
+|---|---|---|---|---|
+| 1 | quieter amplifier: pair 40/0.5 um, loads 15/4 um and their CMFB diode 4/4 um | 17.2 | 24.8 | common-mode phase margin fell to 20.9 degrees (bbamp_loop) |
+| 2 | impedance level halved: R1 2.3 kohm, Rf 7.4 kohm, the Q load alike | 18.8 | 23.7 | the tank loses 0.4 dB, and the DAC current would have to double |
+| 3 | more gain into the tank: LNA load resistor 1.0 kohm | 18.2 | 26.1 | the LNA gain peak moves to 2.60 GHz (lna_sp), out of the band |
+
+The three together give 14.1 dB in chan_nf. None was adopted, and the row stays missed with 19.7 dB at tt as its
+figure. Reaching 8 dB needs about 12 dB less baseband noise referred to the tank, which a voltage-mode mixer into a
+resistive amplifier input cannot give at this tank impedance.
+
 ## Benches and measurement
 
 **DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
