@@ -10,6 +10,7 @@ all: build cal rx
 
 include flow/sar_cosim.mk flow/layout.mk
 -include flow/sweeps.mk
+include flow/crossings.mk
 
 build: sar-cosim
 
