@@ -10,7 +10,7 @@ all: build cal rx
 
 include flow/sar_cosim.mk flow/layout.mk
 -include flow/sweeps.mk
-include flow/crossings.mk
+include flow/crossings.mk flow/psrr.mk
 
 build: sar-cosim
 

@@ -43,8 +43,9 @@ let wcos = outd * cos(2 * 3.14159265 * fripple * time)
 meas tran isin integ wsin from=$&tsettle to=$&tstop
 meas tran icos integ wcos from=$&tsettle to=$&tstop
 let amplitude = 2 * fripple * sqrt(isin^2 + icos^2)
+let ripple_out_uv = amplitude * 1e6
 let psrr_db = 20 * log10(aripple / amplitude)
-echo "ripple_out_uv = $&amplitude"
+echo "ripple_out_uv = $&ripple_out_uv"
 echo "psrr_db = $&psrr_db"
 rusage time
 .endc
