@@ -6,20 +6,40 @@ import os
 import sys
 
 import klayout.db as db
+import klayout.lay as lay
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-# block origins in the core (um); the lna sits at the origin
+import lobuf  # noqa: E402
+import mixer  # noqa: E402
+
+# block origins in the core (um); the lna sits at the origin, each lo buffer right under its mixer on one axis
 MIXER_I = (230.0, 120.0)
 MIXER_Q = (230.0, 20.0)
-LOBUF_I = (330.0, 120.0)
-LOBUF_Q = (330.0, 20.0)
+LOBUF_BELOW = lobuf.TOP + 2.2
+LOBUF_I = (MIXER_I[0] + mixer.AXIS - lobuf.AXIS, MIXER_I[1] - LOBUF_BELOW)
+LOBUF_Q = (MIXER_Q[0] + mixer.AXIS - lobuf.AXIS, MIXER_Q[1] - LOBUF_BELOW)
+
+# core nets on the blocks' ports, labelled in the top cell
+LNA_NETS = {"rfin": "rfin", "src": "src", "d1": "d1", "s2": "s2", "out": "rf", "ib": "ib", "en": "en"}
+MIXER_I_NETS = {"lo_p": "loi_p", "lo_n": "loi_n", "bb_p": "bbi_p", "bb_n": "bbi_n"}
+MIXER_Q_NETS = {"lo_p": "loq_p", "lo_n": "loq_n", "bb_p": "bbq_p", "bb_n": "bbq_n"}
+LOBUF_I_NETS = {"lo_in_p": "lo_ip", "lo_in_n": "lo_in"}
+LOBUF_Q_NETS = {"lo_in_p": "lo_qp", "lo_in_n": "lo_qn"}
+
+# supply trunks on met5 left and right of the mixers; the lna's supplies drop below it, vss to a floor that
+# runs to the vss trunk
+TRUNK_X = {"vdda": 226.0, "vss": 266.0}
+TRUNK_W = 4.0
+BRANCH_W = 1.6
+LNA_DROP = {"vdda": -5.0, "vss": -10.0}
+HOLD_X = 272.0
 
 # pins of the mixer cell that its neighbours draw up to, in its own coordinates
-MIXER_RF_P = (1.0, 35.0)
-MIXER_LO_P = (79.0, 40.0)
-MIXER_LO_N = (79.0, 30.0)
+MIXER_RF_P = mixer.RF_P
+MIXER_LO_P = mixer.LO_P
+MIXER_LO_N = mixer.LO_N
 
 
 def shifted(point, origin, to=(0.0, 0.0)):
@@ -59,10 +79,65 @@ def main():
     core.dbu = kit.DBU
     top = core.create_cell("thrax_core")
     cells = {name: kit.import_cell(core, path, name) for name, path in gds.items()}
-    for name, origin in (("thrax_lna", (0.0, 0.0)), ("thrax_mixer", MIXER_I), ("thrax_mixer", MIXER_Q),
-                         ("thrax_lobuf", LOBUF_I), ("thrax_lobuf", LOBUF_Q)):
-        top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(kit.um(origin[0]), kit.um(origin[1]))))
-    core.write(os.path.join(args.folder, "thrax_core.gds"))
+    blocks = (("thrax_lna", (0.0, 0.0), LNA_NETS), ("thrax_mixer", MIXER_I, MIXER_I_NETS),
+              ("thrax_mixer", MIXER_Q, MIXER_Q_NETS), ("thrax_lobuf", LOBUF_I, LOBUF_I_NETS),
+              ("thrax_lobuf", LOBUF_Q, LOBUF_Q_NETS))
+    reach = {"vdda": [], "vss": [], "hold": []}
+    for name, origin, nets in blocks:
+        kit.place(top, cells[name], *origin)
+        ports = kit.pins(cells[name])
+        for port, net in nets.items():
+            metal, box = ports[port][0]
+            kit.pin(top, net, metal, *shifted_box(box, origin))
+
+        # supplies go up to met5 and across to their trunk; the lna's leave its bottom edge on their own metal
+        for port, net in (("vdda", "vdda"), ("vss", "vss"), ("rf_n", "vdda"), ("hold", "hold")):
+            for metal, box in ports.get(port, []):
+                x1, y1, x2, y2 = shifted_box(box, origin)
+                if net == "hold":
+                    reach["hold"].append(kit.centre((x1, y1, x2, y2)))
+                    continue
+                if name == "thrax_lna":
+                    if y1 > cells[name].dbbox().bottom + 0.01:
+                        raise SystemExit(f"the lna's {port} pin at {box} is not on its bottom edge")
+                    y = LNA_DROP[net]
+                    kit.rect(top, metal, x1, y - BRANCH_W / 2, x2, y1)
+                    y1, y2 = y - BRANCH_W / 2, y + BRANCH_W / 2
+                if metal != "met5":
+                    kit.via_stack(top, metal, "met5", x1, y1, x2, y2)
+                x, y = kit.centre((x1, y1, x2, y2))
+                reach[net].append((x, y))
+                kit.wire(top, "met5", [(x, y), (TRUNK_X[net], y)], BRANCH_W)
+
+    # trunks, joined under the core
+    for net in ("vdda", "vss"):
+        ys = [y for _, y in reach[net]]
+        x = TRUNK_X[net]
+        kit.wire(top, "met5", [(x, min(ys)), (x, max(ys))], TRUNK_W)
+        kit.pin(top, net, "met5", x - TRUNK_W / 2, max(ys) - TRUNK_W / 2, x + TRUNK_W / 2, max(ys) + TRUNK_W / 2)
+
+    # hold of both buffers on met4, out to the right of the blocks
+    for x, y in reach["hold"]:
+        kit.wire(top, "met4", [(x, y), (HOLD_X, y)], 0.5)
+    ys = [y for _, y in reach["hold"]]
+    kit.wire(top, "met4", [(HOLD_X, min(ys)), (HOLD_X, max(ys))], 1.0)
+    kit.pin(top, "hold", "met4", HOLD_X - 0.5, max(ys) - 0.5, HOLD_X + 0.5, max(ys) + 0.5)
+
+    path = os.path.join(args.folder, "thrax_core.gds")
+    core.write(path)
+    picture(path, os.path.join(os.path.dirname(os.path.abspath(__file__)), "thrax_core.png"))
+
+
+def shifted_box(box, origin):
+    return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
+
+
+def picture(gds, png):
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 700)
 
 
 if __name__ == "__main__":
