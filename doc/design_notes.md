@@ -94,6 +94,18 @@ next full sign-off run, chan_cal at tt ended at code 31 with 1.9 mV while receiv
 gate capacitance kicked the weak hold line by 117 mV at every LO edge, which left 1.1 degrees of skew (1.25 mV at the
 output). hold and the tied inputs now drive the PMOS at vdda, and the bounce is 28 mV with 0.06 degrees of skew.
 
+**Offset that appears only while receiving.** Calibration runs with the LO held, so it can't remove skew between
+lo_p and lo_n. In a 100-sample chan_cal at ss_hot the trimmed offset had an rms of 4.5 mV and a worst of 11.3 mV
+(sample 56). Copies of the channel at ss_hot, with a one-sigma threshold shift on one device at a time and the output
+taken with the LO running less the output with it held, found the LO buffers' small nfets behind it: the 0.8 um and
+0.6 um NOR devices (26 and 35 mV of threshold sigma) gave 0.8 to 1.4 mV of output each, and the Q buffer counts as
+much as the I buffer through the shared tank. The switches of the quads gave at most 0.17 mV. The buffer's first three
+stages are now four, four and two times wider, which cut the receive-only shift over seeds 1 to 12 from 4.1 mV to
+1.0 mV rms. `make offset-100` on the schematic then gave 2.75 mV rms and a worst of 5.49 mV (sample 24) after
+calibration, and 18.1 mV rms and a worst of 49.4 mV (sample 39) before it. Power at tt rose from 9.0 mW to 10.3 mW.
+After calibration the signed offset averages +2.2 mV, because the search keeps the last code that leaves out_p above
+out_n, so it rounds down by up to one step. A half-step shift of the decision would centre it, which was not tried.
+
 ## Channel noise figure
 
 **Stretch row out of reach.** chan_nf's Friis estimate is 19.7 dB at tt on the schematic, against the 8 dB stretch
