@@ -48,6 +48,7 @@ xdip vdda3 vddd3 out_p3 out_n3 bench_reset
 
 .control
 set num_threads=1
+option klu
 save v(out_p1) v(out_n1) v(xramp.xch.vcm) v(out_p2) v(out_n2) v(xhigh.xch.vcm) v(out_p3) v(out_n3) v(xdip.xch.vcm)
 tran 2n $&tstop
 

@@ -4,7 +4,7 @@ thrax channel calibrating from reset, then receiving with no tone
 
 .param tramp=1u trelease=1u fclk=10meg tclk=50n
 .param tbefore=3u tbefore_end=3.5u
-.param flo=2.44g tlo_start=6.2u tsettle=100n tafter=100n
+.param flo=2.44g tlo_start=6.2u tsettle=100n tafter=41n
 .param tlo={1/flo} tedge=30p tstop={tlo_start+tsettle+tafter}
 .csparam tstop={tstop}
 .csparam vddd_level={vddd}
@@ -57,6 +57,7 @@ xbufdone done_a 0 0 vddd vddd done sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+option klu
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

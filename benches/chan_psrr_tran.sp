@@ -33,6 +33,7 @@ cload_n out_n 0 1p
 
 .control
 set num_threads=1
+option klu
 save v(out_p) v(out_n)
 tran 5p $&tstop 0 5p
 

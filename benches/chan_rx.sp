@@ -33,6 +33,7 @@ cload_n out_n 0 1p
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(xch.rf) i(vsa) i(vsd)

@@ -42,6 +42,7 @@ xload out 0 0 vddd vddd out_b sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+option klu
 save v(cmp_clk) v(out) v(in_p) v(in_n) v(vdda)
 tran 0.2n $&tstop
 

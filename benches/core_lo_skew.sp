@@ -27,7 +27,7 @@ xbias vdda 0 ib ib_bb ib_dac thrax_bias
 xmbb ib_bb ib_bb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xls src 0 0 thrax_coil l=3.2n
-xla d1 s2 0 thrax_coil l=11.7n
+xla d1 s2 0 thrax_coil l=11n
 xld vdda rf 0 thrax_coil l=11.7n
 
 xcore rfin src d1 s2 rf ib en lo_ip lo_in lo_qp lo_qn hold bbi_p bbi_n bbq_p bbq_n vdda 0

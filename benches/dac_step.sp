@@ -39,6 +39,7 @@ cload_n out_n 0 1p
 
 .control
 set num_threads=1
+option klu
 save v(out_p) v(out_n)
 tran 0.5n 6.4u
 

@@ -27,7 +27,7 @@ xen en bench_level level={vdd}
 
 xlna vdda 0 rfin src d1 s2 rf ib en thrax_lna
 xls src 0 0 thrax_coil l=3.2n
-xla d1 s2 0 thrax_coil l=11.7n
+xla d1 s2 0 thrax_coil l=11n
 xld vdda rf 0 thrax_coil l=11.7n
 
 xloadi rf lo_on 0 vcm 0 mixer_rf_load

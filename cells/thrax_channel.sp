@@ -7,7 +7,7 @@ xbias vdda vss ib_lna ib_bb ib_dac thrax_bias
 * lna and its coils
 xlna vdda vss rfin lna_src lna_d1 lna_s2 rf ib_lna en thrax_lna
 xls lna_src vss vss thrax_coil l=3.2n
-xla lna_d1 lna_s2 vss thrax_coil l=11.7n
+xla lna_d1 lna_s2 vss thrax_coil l=11n
 xld vdda rf vss thrax_coil l=11.7n
 
 * lo buffers, identical for i and q
@@ -40,12 +40,7 @@ xgatesar clk clk_en vss vss vddd vddd sar_clk sky130_fd_sc_hd__dlclkp_1
 xinvclk clk vss vss vddd vddd clk_b sky130_fd_sc_hd__clkinv_1
 xgatecmp clk_b cmp_en vss vss vddd vddd cmp_clk sky130_fd_sc_hd__dlclkp_1
 
-* inter-cell wiring, estimated until the core is drawn
-cwrf rf vss 40f
-cwloi_p loi_p vss 20f
-cwloi_n loi_n vss 20f
-cwloq_p loq_p vss 20f
-cwloq_n loq_n vss 20f
+* wiring outside the drawn core, estimated
 cwbbi_p bbi_p vss 10f
 cwbbi_n bbi_n vss 10f
 cwout_p out_p vss 15f
