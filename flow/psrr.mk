@@ -1,6 +1,6 @@
 # supply rejection from a transient with the lo running, outside ci, on the samples up to the worst one of chan_psrr
 
-PSRR_SAMPLES ?= 4
+PSRR_SAMPLES ?= 6
 JOBS ?= 4
 
 .PHONY: psrr-tran

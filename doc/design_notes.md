@@ -124,6 +124,40 @@ The three together give 14.1 dB in chan_nf. None was adopted, and the row stays 
 figure. Reaching 8 dB needs about 12 dB less baseband noise referred to the tank, which a voltage-mode mixer into a
 resistive amplifier input cannot give at this tank impedance.
 
+## Layout
+
+**Implant and MIM spacing.** The first drawn LO buffer had its devices' implants 0.35 um apart (nsdm.1), so the columns
+are 0.45 um apart. The mixer's upper DC block came 0.74 um from the LO spines' met3 against 1.34 um (capm.11), so it
+sits 2.5 um above the gate stubs. In the LNA, the li landings of the guard-ring ties came 0.005 um from the ring's
+inner corner (li.3), and the unused gate contact pads of single-finger devices were under met1's minimum area. The ties
+are shorter and the pads wider.
+
+**Wiring that slowed the NORs.** In the first extracted LO buffer, 4.3 fF of wire on gate_p added about 64 ps through
+the chain and raised the duty at ss_cold from 52.5% to 55.6%. The devices now hang off the routing channel, and the
+extracted buffer gives 53.2%, 54.7% and 53.3% at tt, ss_cold and ff_cold against 52.9%, 54.1% and 52.9% on the
+schematic.
+
+**Extracted p/n skew of 0.44 ps.** gate_n carried 0.05 fF more than gate_p, from the hold via stack beside the n path's
+track. Tied gates now get the same via pads on both paths, and lobuf_alone gives 0.10 ps.
+
+**Supply trunk over the tank.** The core's vdda trunk first ran 130 um along the LNA's tank line and put 28 fF from rf
+to vdda. The trunk moved to x = 226 um, and the coupling is 7 fF.
+
+**Tank below the band after extraction.** With the extracted core, the LNA's gain peak fell from 2.421 to 2.451 GHz on
+the schematic to 2.376 to 2.392 GHz at the four corners, and lna_peak missed. The extracted tank carries 141 fF on rf
+(the two DC blocks' plate parasitics alone are 43 fF each) against the 40 fF estimate, and M1's interleaved stripes add
+104 fF from d1 to src. La was brought from 11.7 nH to 11 nH, which puts the peak at 2.420 to 2.436 GHz with S11 at most
+-12.4 dB. Ld alone moved the peak by only 20 MHz a nanohenry.
+
+**Slower channel benches.** Magic extracts every finger as its own device, so the LNA alone brings about 200 nfets into
+the channel, and chan_cal went from 114 s to 221 s of CPU time at tt, chan_rx from 250 s to 535 s. Both, and the other
+long transients, now use KLU, and chan_cal takes its receive offset over 100 LO periods (41 ns) after the same 100 ns of
+settling, in place of 244 periods. chan_cal then takes about 160 s at tt. There the receive offset read 1.49 mV over
+244 periods with the default solver and 1.59 mV over 100 periods with KLU.
+
+**First planted layout fault not caught.** A 26 um hairpin in lo_out_p gave only 0.91 ps of skew against the 1 ps row.
+The fault is a 70 um detour, which gives 2.8 to 4.0 ps.
+
 ## Benches and measurement
 
 **DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
