@@ -62,7 +62,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(done) v(xch.cmp_clk) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1n $&tstop
+tran 4n $&tstop
 let outd = v(out_p) - v(out_n)
 let done = v(done)
 let cmpclk = v(xch.cmp_clk)

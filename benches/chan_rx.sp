@@ -37,7 +37,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(xch.rf) i(vsa) i(vsd)
-tran 5p $&tstop 0 5p
+tran 10p $&tstop 0 10p
 let tstart = tstop - twindow
 meas tran ia avg i(vsa) from=$&tstart to=$&tstop
 meas tran id avg i(vsd) from=$&tstart to=$&tstop

@@ -152,8 +152,11 @@ the schematic to 2.376 to 2.392 GHz at the four corners, and lna_peak missed. Th
 **Slower channel benches.** Magic extracts every finger as its own device, so the LNA alone brings about 200 nfets into
 the channel, and chan_cal went from 114 s to 221 s of CPU time at tt, chan_rx from 250 s to 535 s. Both, and the other
 long transients, now use KLU, and chan_cal takes its receive offset over 100 LO periods (41 ns) after the same 100 ns of
-settling, in place of 244 periods. chan_cal then takes about 160 s at tt. There the receive offset read 1.49 mV over
-244 periods with the default solver and 1.59 mV over 100 periods with KLU.
+settling, in place of 244 periods. There the receive offset read 1.49 mV over 244 periods with the default solver and
+1.59 mV over 100 periods with KLU. The first CI run with the extracted core still took 1685 s, so chan_cal's largest
+step went from 1 ns to 4 ns (the clock and LO edges are breakpoints either way) and chan_rx's from 5 ps to 10 ps.
+At tt chan_cal then took 122 s against 159 s, with the same code and cal_us and the receive offset 0.04 mV lower,
+and chan_rx took 245 s against 434 s, with the conversion gain 0.006 dB lower and the tank gain 0.02 dB lower.
 
 **First planted layout fault not caught.** A 26 um hairpin in lo_out_p gave only 0.91 ps of skew against the 1 ps row.
 The fault is a 70 um detour, which gives 2.8 to 4.0 ps.
