@@ -12,7 +12,7 @@ include flow/sar_cosim.mk flow/layout.mk
 -include flow/sweeps.mk
 include flow/crossings.mk flow/psrr.mk
 
-build: sar-cosim
+build: sar-cosim layout
 
 # the main job: calibrate from reset, then receive with the code held
 cal: build

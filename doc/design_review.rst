@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later by reading
-alone. Each failing case below was worked through step by step, the plan was
-changed to remove it, and a bench or run now covers it. Figures come from
-``bash .ci/run`` on a clean clone of commit 3840d8d (its ``signoff run
-signoff/thrax.toml``) on the schematic, worst over tt, ss_hot, ss_cold and
+The plan was reviewed before design work began, again later by reading
+alone, and a third time on the landed channel. Each failing case below was
+worked through step by step, the plan was changed to remove it, and a bench or
+run now covers it. Figures come from ``bash .ci/run`` on a clean clone of
+commit 2da8489 (its ``signoff run`` on each configuration), with the LNA, the
+LO buffers and the mixers extracted, worst over tt, ss_hot, ss_cold and
 ff_cold, unless marked otherwise.
 
 First review
@@ -28,7 +29,7 @@ First review
      - Output common mode vcm = 0.45 V, lvt PMOS input pair, PMOS comparator
        pair, switches sized for 0.4 V of overdrive.
      - chan_op at every corner: in_cm_mv, sw_vov_mv, tail_margin_mv.
-       Worst over the four corners: input common mode 6.4 mV above vcm, switch overdrive 507 mV, tail margin 295 mV, all at ss_cold.
+       Worst over the four corners: input common mode 6.0 mV above vcm, switch overdrive 508 mV, tail margin 295 mV, all at ss_cold.
    * - 2
      - Calibrating with the LO held leaves R1 open, so the amplifier offset
        is trimmed at a noise gain of one and returns multiplied by
@@ -36,8 +37,8 @@ First review
      - blocking
      - cal closes a kit switch across the amplifier inputs, so both states
        share the noise gain. The trimmed offset is measured while receiving.
-     - chan_cal: offset_after_mv over 100 ns of running LO after done.
-       At most 9.6 mV over the 60 samples of ss_hot, ss_cold and ff_cold, once the LO buffers' skew was removed (see the design notes).
+     - chan_cal: offset_after_mv over 100 LO periods after 100 ns of running LO.
+       At most 8.7 mV over the 60 samples of ss_hot, ss_cold and ff_cold (see the third review for the offset that appears only while receiving).
    * - 3
      - In the cal state the held switch, a DC block and Ld put a zero in the
        feedback factor near crossover, so the loop rings at the decisions.
@@ -45,40 +46,40 @@ First review
      - The input short keeps the feedback factor flat. bbamp_loop takes the
        worse of the receive and cal terminations.
      - bbamp_loop (pm_dm_deg, pm_cm_deg), chan_cal (settle_mv).
-       Phase margin at least 82.6 deg (differential) and 50.6 deg (common mode), both at ff_cold; settle_mv at most 0.02 mV.
+       Phase margin at least 82.6 deg (differential) and 50.6 deg (common mode), both at ff_cold; settle_mv at most 0.79 mV over the corners and samples.
    * - 4
      - A filter capacitor on the mixer side of R1 is commutated to RF and
        loads the tank, costing 2 to 6 dB of conversion gain.
      - blocking
      - No capacitor on the mixer side of R1.
      - chan_rx prints lna_gain_db while receiving, against lna_sp.
-       lna_gain_db 19.8 dB at tt in chan_rx.
+       lna_gain_db 19.3 dB at tt in chan_rx.
    * - 5
      - The Q load returned to ground, so the I and Q mixers sat at different
        DC levels and the tank saw unequal loads.
      - minor
      - thrax_bbamp brings out vcm and thrax_qload returns to it.
-     - chan_op: iq_dc_mv. At most 6.4 mV (ss_cold).
+     - chan_op: iq_dc_mv. At most 6.0 mV (ss_cold).
    * - 6
      - With rf_n returned to vss and the LO held, vdda ripple reached one
        summing node only, giving 16 dB of rejection in every sample.
      - blocking
-     - rf_n returns to vdda. chan_psrr runs receiving, with both LO phases of
-       each quad high as the AC stand-in for commutation.
-     - chan_psrr at tt over 20 seeds. Worst sample 54.0 dB.
+     - rf_n returns to vdda. chan_psrr runs receiving, with the LO held in
+       each phase in turn as the AC stand-in for commutation (third review).
+     - chan_psrr at tt over 20 seeds. Worst sample 49.6 dB.
    * - 7
      - An input Q of 2 with a 2 nH bond wire needs 11 nH of Ls and gives a
        noise figure near 8.5 dB.
      - blocking
      - Match chosen for noise at a Q near 0.6 with Cd beside Cgs.
-     - lna_noise and lna_sp at every corner; lna_la. NF 1.7 to 3.6 dB, S11 at most -12.2 dB over the band.
+     - lna_noise and lna_sp at every corner; lna_la. NF 1.8 to 3.9 dB, S11 at most -12.4 dB over the band, on the extracted core.
    * - 8
      - A running LO through the whole calibration costs 2 to 6 minutes a run
        and breaks the CI time.
      - budget
-     - The bench LO is static until 6.2 us and runs for 200 ns. lobuf_hold
+     - The bench LO is static until 6.2 us and runs for 141 ns. lobuf_hold
        shows the hold against a running LO.
-     - CPU time of every bench in the CI log; lobuf_hold. The longest runs are chan_rx (231 s) and chan_cal (114 s) of CPU time, and the whole CI run takes 1012 s on 8 cores.
+     - CPU time of every bench in the CI log; lobuf_hold. With the extracted core the longest runs are chan_rx (279 s) and chan_cal (159 s) of CPU time, and the whole CI run takes 1365 s on 8 cores.
    * - 9
      - An unsynchronised reset release can let the SAR bits leave reset on
        different edges.
@@ -128,10 +129,88 @@ Second review
      - No bench runs the LO during hold, so a broken hold passes.
      - serious
      - lobuf_hold toggles the LO inputs with hold high on both buffers.
-     - lobuf_hold (hold_droop_mv). At most 0.12 mV from the rails at every corner.
+     - lobuf_hold (hold_droop_mv). At most 0.28 mV from the rails at every corner.
    * - 5
      - Once the cells are drawn, the wires between them are in no netlist.
      - moderate
-     - The core is to be drawn as one parent cell with its wires.
-       thrax_channel keeps estimated cw capacitors on the inter-cell nets.
-     - Not built yet: the layout is listed as pending.
+     - The core is drawn by one klayout.db script, and each block draws the
+       wires that leave it up to its neighbour's pins (the tank line to both
+       mixers, the LO lines to the switch gates), so its own extraction holds
+       them. thrax_channel keeps estimated capacitors only on the baseband
+       and output nets, outside the core.
+     - The configurations of thrax_lna, thrax_lobuf, thrax_mixer and
+       thrax_core (DRC, LVS, extraction), and every bench of the channel on
+       the extracted blocks.
+
+Third review
+------------
+
+The landed channel was reviewed from a clean clone, by running the CI and
+reading the netlists, benches and waveforms. Each finding is listed with the
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The offset after calibration exceeded the offset before it in 24 of
+       60 samples. A 100-sample chan_cal at ss_hot had an rms of 4.5 mV and a
+       worst of 11.3 mV after calibration, three sigma 13.4 mV against 15 mV.
+       The LO buffers' p and n paths skew with mismatch, and calibration runs
+       with the LO held, so it can't see the result.
+     - serious
+     - The LO buffers' first three stages are four, four and two times wider,
+       found by shifting one threshold at a time in copies of the channel.
+     - ``make offset-100`` (schematic): 2.75 mV rms and 5.49 mV worst after
+       calibration. offset_trimmed in CI (extracted core): 8.7 mV worst
+       over 60 samples, ss_hot sample 6.
+   * - 2
+     - The channel's noise figure is 17.9 to 20.3 dB against the 8 dB
+       stretch row.
+     - stretch
+     - Three recorded attempts (a quieter amplifier, half the impedance level
+       of R1 and Rf, more gain into the tank) reached 17.2, 18.8 and 18.2 dB
+       at tt, and 14.1 dB together. None was adopted, so the interface
+       between the mixer and the amplifier is unchanged.
+     - chan_nf (stretch row, listed as missed in signoff/pending); the design
+       notes hold the attempts.
+   * - 3
+     - The DAC step fell to 147 nA at ss_cold, because the beta multiplier's
+       current follows 1/(mobility R squared).
+     - moderate
+     - The DAC reference is vdda/4 across a resistor of Rf's width, held by
+       its own loop, so the step at the output follows vdda alone. dac_lsb is
+       held at the amplifier's output.
+     - dac_step (3.47 to 3.90 mV over the corners), bias_loop
+       (79.3 degrees at worst), bias_start (0.50 us at worst).
+   * - 4
+     - The common-mode loop has 50.6 degrees of phase margin at ff_cold, and
+       extraction could take some of it.
+     - minor
+     - None. The amplifier is not in the drawn core, so extraction does not
+       reach it, and the crossings keep the margin at 48.3 degrees or more.
+     - bbamp_loop (50.6 degrees at ff_cold); doc/crossings.md.
+   * - 5
+     - The tank frequency depends on the coils' Q and substrate capacitance,
+       which the corners never move.
+     - moderate
+     - ``make crossings`` runs the coils at Q 7 with 100 fF and Q 13 with
+       25 fF. S11, the noise figure and the conversion gain hold their rows
+       (worst -8.3 dB, 4.30 dB and 23.4 dB), and the gain peak leaves the
+       2.40 to 2.48 GHz window of the stretch row.
+     - doc/crossings.md.
+   * - 6
+     - chan_psrr (both LO phases high) read 59.1 and 60.1 dB where transient
+       copies of chan_rx with the LO running gave 51.6 and 54.2 dB.
+     - moderate
+     - Both phases high give the average of the two LO phases, whose outputs
+       largely cancel. chan_psrr now holds the LO in each phase in turn and
+       takes the worse, which bounds the commutated response from below.
+     - chan_psrr (49.6 dB, tt sample 6); ``make psrr-tran`` on samples 1 to 6: 50.7 dB in the
+       transient against 49.6 dB in chan_psrr on the worst sample.

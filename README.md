@@ -7,8 +7,10 @@ baseband amplifier. At start-up a StrongARM comparator and a SAR in SystemVerilo
 amplifier's summing nodes, which nulls the output offset. Every analog block is hand-written SPICE on the sky130A
 transistors, and the channel is simulated as transistors in ngspice, the SAR through d_cosim and Verilator.
 
-The channel receives and calibrates at every corner on the schematic. The layout, the Verilog-A model and the SAR's
-own benches are not built yet, and the rows that wait on them are listed in `signoff/pending`.
+The core (the LNA, both LO buffers and both mixers) is drawn by one klayout.db script, cleared with Magic and netgen,
+and simulated from its extraction in every bench. The channel receives and calibrates at every corner with the
+extracted core. The Verilog-A model and the SAR's own benches are not built yet, and the rows that wait on them are
+listed in `signoff/pending`.
 
 ```
            Lg 2 nH (bench)       Ls, La, Ld: on-chip coils, lumped
@@ -23,79 +25,103 @@ own benches are not built yet, and the rows that wait on them are listed in `sig
 
 ## Results
 
-Figures come from the schematic (transistors with junction areas and estimated wire loads). All of them were made by
-one run: `bash .ci/run` on a clean clone of commit 3840d8d, whose `signoff run signoff/thrax.toml` leaves its table in
-`build/signoff/thrax/spec/table.md`. Later commits changed documents and comments only. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the
-worst of 20 fixed-seed samples where the row has samples.
+The figures come from one run: `bash .ci/run` on a clean clone of commit 2da8489, whose `signoff run` on each
+configuration leaves its table in `build/signoff/NAME/spec/table.md`. The LNA, the LO buffers and the mixers are
+simulated from their extracted layout (capacitance only) and the other blocks from their schematics, with junction
+areas and estimated wires on the nets outside the core. signoff's table prints "on the schematic" for every row of a
+configuration of kind models, while its notes list the blocks simulated from their SPICE netlist, and the three drawn
+blocks are not among them. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the worst of 20
+fixed-seed samples where the row has samples.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| s11, S11 from 2.40 to 2.48 GHz | at most -7 dB | -12.2 dB | ff_cold | met |
-| lna_nf, LNA noise figure at 2.44 GHz | at most 5 dB | 3.61 dB | ss_hot | met |
-| conv_gain, conversion gain, every corner | at least 18 dB | 24.7 dB | ss_cold | met |
-| conv_gain_tt, conversion gain at tt | at least 18 dB | 25.0 dB | tt | met |
-| offset_trimmed, output offset while receiving after calibration | at most 15 mV | 9.6 mV | ss_hot sample 17 | met |
-| cal_time, reset release to done | at most 6 us | 3.15 us | ss_cold | met |
-| psrr, supply rejection at 1 MHz | at least 30 dB | 54.0 dB | tt sample 4 | met |
-| power, calibrated and receiving | at most 22 mW | 8.92 mW | tt | met |
-| bb_bandwidth, amplifier closed-loop bandwidth | at least 20 MHz | 24.7 MHz | ss_hot | met |
-| bb_stability, differential phase margin | at least 45 deg | 82.6 deg | ff_cold | met |
-| bb_cm_stability, common-mode phase margin | at least 45 deg | 50.6 deg | ff_cold | met |
-| bias_startup, bias within 5% after the ramp | at most 2 us | 0.39 us | ss_cold | met |
-| model_gain, model against transistors | at most 1 dB | | | not built, pending |
-| sar_bench, sar_reset, sar_routed, sar_setup, sar_hold, sar_derate | | | | not built, pending |
-| chan_nf (stretch), Friis estimate from .noise | at most 8 dB | 20.3 dB | ss_hot | missed |
-| lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.421 GHz | ff_cold | met |
-| offset_untrimmed (stretch), before calibration | reported | 35.2 mV | ss_cold sample 12 | measured |
-| la_f0_shift, la_gain_change (stretch) | reported | -2858 MHz, +2.97 dB | tt | measured |
-| iip3 (stretch), from the model | at least -15 dBm | | | not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| s11, S11 from 2.40 to 2.48 GHz | at most -7 dB | -12.4 dB | ff_cold | extracted core | met |
+| lna_nf, LNA noise figure at 2.44 GHz | at most 5 dB | 3.88 dB | ss_hot | extracted core | met |
+| conv_gain, conversion gain, every corner | at least 18 dB | 23.8 dB | ss_cold | extracted core | met |
+| conv_gain_tt, conversion gain at tt | at least 18 dB | 24.2 dB | tt | extracted core | met |
+| offset_trimmed, output offset while receiving after calibration | at most 15 mV | 8.7 mV | ss_hot sample 6 | extracted core | met |
+| cal_time, reset release to done | at most 6 us | 3.15 us | ss_cold | extracted core | met |
+| psrr, supply rejection at 1 MHz | at least 30 dB | 49.6 dB | tt sample 6 | extracted core | met |
+| power, calibrated and receiving | at most 22 mW | 10.7 mW | tt | extracted core | met |
+| bb_bandwidth, amplifier closed-loop bandwidth | at least 20 MHz | 24.7 MHz | ss_hot | schematic | met |
+| bb_stability, differential phase margin | at least 45 deg | 82.6 deg | ff_cold | schematic | met |
+| bb_cm_stability, common-mode phase margin | at least 45 deg | 50.6 deg | ff_cold | schematic | met |
+| bias_startup, bias within 5% after the ramp | at most 2 us | 0.50 us | ss_cold | schematic | met |
+| model_gain, model against transistors | at most 1 dB | | | | not built, pending |
+| sar_bench, sar_reset, sar_routed, sar_setup, sar_hold, sar_derate | | | | | not built, pending |
+| chan_nf (stretch), Friis estimate from .noise | at most 8 dB | 20.7 dB | ss_hot | extracted core | missed |
+| lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.420 GHz | ss_hot | extracted core | met |
+| offset_untrimmed (stretch), before calibration | reported | 47.3 mV | ss_cold sample 11 | extracted core | measured |
+| la_f0_shift, la_gain_change (stretch) | reported | -2229 MHz, +3.11 dB | tt | extracted core | measured |
+| iip3 (stretch), from the model | at least -15 dBm | | | | not built |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | comp_offset, comparator offset, 1 sigma of 20 samples | at most 1.5 mV | 1.26 mV | tt |
-| in_cm_shift, amplifier input common mode above vcm | at most 60 mV | 6.4 mV | ss_cold |
-| switch_overdrive, least Vgs - Vth of the on mixer switches | at least 400 mV | 507 mV | ss_cold |
+| in_cm_shift, amplifier input common mode above vcm | at most 60 mV | 6.0 mV | ss_cold |
+| switch_overdrive, least Vgs - Vth of the on mixer switches | at least 400 mV | 508 mV | ss_cold |
 | tail_headroom, Vds - Vdsat of the input tail | at least 100 mV | 295 mV | ss_cold |
-| iq_dc_match, I and Q mixer nodes | at most 20 mV | 6.4 mV | ss_cold |
+| iq_dc_match, I and Q mixer nodes | at most 20 mV | 6.0 mV | ss_cold |
 | dac_dnl, trim DAC | at most 0.5 LSB | 0.003 LSB | ss_hot |
-| dac_lsb, trim DAC step | 200 to 280 nA | 147 nA, missed, pending | ss_cold |
-| lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.12 mV | ss_hot |
+| dac_lsb, trim DAC step at the output | 3.1 to 4.3 mV | 3.47 mV | ss_cold |
+| dac_ref_stability, phase margin of the DAC reference loop | at least 45 deg | 79.3 deg | ff_cold |
+| lo_hold, held LO lines from their rails with the LO toggling | at most 100 mV | 0.28 mV | ss_hot |
 | bb_startup, output common mode after a ramp, from vdda, after a dip | at most 20 mV | 7.0 mV | ss_cold |
 
-The longest runs take 231 s (chan_rx) and 114 s (chan_cal) of CPU time each.
+The drawn blocks, each in a configuration of its own at tt, ss_cold and ff_cold, on its extracted layout:
 
-That CI run took 1012 s on 8 cores and ended SIGNOFF OPEN.
+| Configuration | Row | Limit | Worst | DRC, LVS | Area |
+|---|---|---|---|---|---|
+| thrax_lna | s11_alone, S11 of the LNA alone with its coils | at most -7 dB | -11.6 dB (ff_cold) | clean, match | 34846 um2 |
+| thrax_lobuf | lobuf_skew, lo_out_p against lo_out_n into a quad | at most 1 ps | 0.28 ps (ss_cold) | clean, match | 477 um2 |
+| thrax_mixer | mixer_on_loss, rf_p to baseband with the LO held | at most 1 dB | 0.71 dB (ff_cold) | clean, match | 1833 um2 |
+| thrax_core | lo_skew, p against n LO line at the switch gates | at most 1 ps | 0.15 ps (ss_cold) | clean, match | 54064 um2 |
+
+The longest runs take 279 s (chan_rx) and 159 s (chan_cal) of CPU time each. That CI run took 1365 s on 8 cores
+and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the four drawn configurations.
+
+![The drawn core](layout/thrax_core.png)
+
+The picture is written by `layout/thrax_core.py` each time the core is drawn.
 
 ## Status
 
-Every binding row that is built is met at every corner on the schematic. Calibration ends 3.15 us after reset at
-every corner, and the trimmed offset while receiving is at most 9.6 mV over the 60 samples of the slow and fast
-corners, against 15 mV.
+Every binding row that is built is met at every corner with the extracted core. Calibration ends 3.15 us after reset
+at every corner, and the trimmed offset while receiving is at most 8.7 mV over the 60 samples of the slow and fast
+corners, against 15 mV. A 100-sample run at ss_hot on the schematic (`make offset-100`) gave 2.75 mV rms and 5.49 mV
+at worst after calibration.
 
-One of the project's own rows is missed. The trim DAC's step falls to 147 nA at ss_cold, against 200 to 280 nA,
-because the beta-multiplier bias falls from 20.7 uA to 13.3 uA there. The step should track Rf, and the bias does
-not yet.
+The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 18.4 to
+20.7 dB against the 8 dB stretch row. The LNA's own noise figure is 1.8 to 3.9 dB. The amplifier's first-stage loads,
+R1 and the input pair dominate the baseband, and three attempts recorded in `doc/design_notes.md` did not reach the
+row.
 
-The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 17.9 to
-20.3 dB against the 8 dB stretch row. The LNA's own noise figure is 1.7 to 3.6 dB. The thermal noise of R1
-(4.6 kohm a side) dominates the baseband.
+The crossings outside the sign-off corners (slow and cold at 1.89 V, fast and hot at 1.71 V, the passives against the
+transistors, and the coils at both ends of their Q and substrate capacitance) are recorded in `doc/crossings.md`.
+Every binding row holds there on the schematic, and the stretch row lna_peak does not.
 
-Not built yet: the layout of the core (LNA, LO buffers and I mixer in one parent cell with their wires), the
-Verilog-A model with its model_fit bench and the two-tone IIP3, the SAR's own Verilator bench, its Icarus reset test
-and its OpenROAD flow, and the four planted faults. Each is a row of `signoff/pending`, which `make check` prints.
+Not built yet: the Verilog-A model with its model_fit bench and the two-tone IIP3, the SAR's own Verilator bench, its
+Icarus reset test and its OpenROAD flow, and the planted faults of the model and the logic. Each is a row of
+`signoff/pending`, which `make check` prints.
 
 ## Operation
 
-While receiving, the LNA is on and the LO runs at 50% duty. Each mixer switches the LNA output against rf_n, which is
+While receiving, the LNA is on and the LO pins take 50% duty. The buffers deliver 53 to 55% at the switch gates of
+the extracted core. Each mixer switches the LNA output against rf_n, which is
 AC coupled to vdda, the rail that Ld returns to. The mixers are voltage mode: R1 (5 kohm) is large against the switch
 and tank impedances, and no capacitor sits on the mixer side of R1. The amplifier is inverting with a gain of
 Rf/R1 = 3.2 (10 dB), and its output common mode is held at vcm = 0.45 V.
 
 The p and n phases of each LO pair must reach the pins matched in time. Skew between them leaks LO into the tank,
 which is resonant at the LO, and the I quad mixes it to an output offset that calibration can't see with the LO held.
-A run at tt with 7.6 ps of skew at the mixer gates moved the output by 14.4 mV, about 2 mV per ps.
+A run at tt with 7.6 ps of skew at the mixer gates moved the output by 14.4 mV, about 2 mV per ps. Inside the core
+the two lines of each pair are drawn alike, and lo_skew holds them within 1 ps of each other at the gates. The four
+LO pins of the core must be reached through matched routes at the level above.
+
+The trim DAC's reference is vdda/4 across a resistor of Rf's width, held by its own loop in thrax_bias, so the DAC
+step at the amplifier's output follows vdda alone (3.47 to 3.90 mV over the corners).
 
 After reset the SAR asserts `cal`. The LNA is turned off, both LO buffers are held with lo_out_p high and lo_out_n low,
 and a switch across the amplifier's inputs is closed, so the amplifier sees the same noise gain as while receiving.
@@ -133,22 +159,29 @@ the supply is in range. The reset is synchronised (asynchronous assertion, relea
 | Piece | File |
 |---|---|
 | Blocks | `cells/thrax_bias.sp`, `thrax_lna.sp`, `thrax_coil.sp`, `thrax_lobuf.sp`, `thrax_mixer.sp`, `thrax_qload.sp`, `thrax_bbamp.sp`, `thrax_trimdac.sp`, `thrax_comp.sp` |
-| Top level | `cells/thrax_channel.sp` (the blocks, the coils and the kit standard cells on vddd) |
+| Top level | `cells/thrax_channel.sp` (the blocks, the coils and the kit standard cells on vddd), `cells/thrax_core.sp` (the drawn core, for its LVS) |
+| Layout | `layout/thrax_core.py` draws thrax_lna (`layout/lna.py`), thrax_lobuf (`lobuf.py`) and thrax_mixer (`mixer.py`) from Magic's kit device generators and `layout/kit.py`, and places them as thrax_core; the GDS goes to `build/layout/` and is never committed |
 | SAR | `rtl/thrax_sar.sv`, its d_cosim wrapper `rtl/thrax_sar_cosim.sv`, built by `flow/sar_cosim.mk` |
 | Testbenches | `benches/*.sp`, with the port, LO, code and level sources in `benches/bench_parts.sp` |
 | Measurement library | `python/thrax/` (S11, tone amplitude, conversion gain, noise figure, offset, Friis), tests in `tests/` |
-| Sign-off | `signoff/thrax.toml`, the locked limits `signoff/thrax.limits.toml`, open items `signoff/pending` |
-| Documents | `doc/design_review.rst`, `doc/design_notes.md` |
+| Sign-off | `signoff/thrax.toml` (the channel), `signoff/thrax_lna.toml`, `thrax_lobuf.toml`, `thrax_mixer.toml` and `thrax_core.toml` (the drawn blocks), the locked limits `signoff/thrax.limits.toml`, open items `signoff/pending` |
+| Planted faults | `tests/faults/dac_missing_unit.patch` (a DAC bit one unit short), `tests/faults/lo_line_detour.patch` (one LO line drawn 70 um longer) |
+| Sweeps outside CI | `flow/crossings.mk` with `flow/crossings/`, `flow/psrr.mk` with `flow/psrr/`, `flow/sweeps.mk` |
+| Documents | `doc/design_review.rst`, `doc/design_notes.md`, `doc/crossings.md` |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Verilator and the sky130A
-PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Verilator, Magic, netgen,
+KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR library, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
+| `make` | builds the SAR library and draws the core, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
 | `make tt`, `make ss_hot`, `make ss_cold`, `make ff_cold` | every bench at one corner |
+| `make layout` | draws the core into `build/layout/` and its picture into `layout/thrax_core.png` |
+| `make crossings` | every short bench and chan_rx and chan_cal at the crossings and the coil range, about 90 minutes at JOBS=2 |
+| `make offset-100` | chan_cal at ss_hot over 100 samples, with the rms and worst offsets, about 50 minutes at JOBS=4 |
+| `make psrr-tran` | supply rejection from a transient with the LO running against chan_psrr, samples 1 to 6 at tt, about 25 minutes at JOBS=6 |
 | `bash .ci/run` | installs what the check needs and runs `make check` |

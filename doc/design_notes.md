@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from schematic
-simulations run by `signoff sim signoff/thrax.toml BENCH --corner CORNER` unless another run is named.
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures come from
+simulations run by `signoff sim signoff/thrax.toml BENCH --corner CORNER`, on the schematic until the core was drawn and
+with the extracted LNA, LO buffers and mixers after it, unless another run is named.
 
 ## LNA and input match
 
@@ -162,6 +163,25 @@ and chan_rx took 245 s against 434 s, with the conversion gain 0.006 dB lower an
 The fault is a 70 um detour, which gives 2.8 to 4.0 ps.
 
 ## Benches and measurement
+
+**Supply rejection read high.** chan_psrr held both LO phases of each quad high as the AC stand-in for
+commutation. Transient copies of chan_rx with 50 mV of 1 MHz ripple on vdda and the LO running read 6 to 7 dB below
+it. The same AC run with the LO held in one phase, then in the other, showed why: each phase alone gives 50 to 53 dB,
+and both high give their average, in which the two outputs largely cancel (58 to 77 dB over 20 samples). The
+commutated channel does not cancel as well as that. chan_psrr now takes the worse of the two held phases. `make
+psrr-tran` on the extracted core at tt, samples 1 to 6 (sample 6 is the worst of chan_psrr's 20), gave:
+
+| Sample | Transient (dB) | Worse phase (dB) | Average of the phases (dB) |
+|---|---|---|---|
+| 1 | 59.6 | 50.6 | 70.1 |
+| 2 | 62.5 | 50.1 | 63.6 |
+| 3 | 57.4 | 51.7 | 58.1 |
+| 4 | 51.1 | 50.2 | 63.2 |
+| 5 | 66.7 | 50.5 | 66.0 |
+| 6 | 50.7 | 49.6 | 60.1 |
+
+The worse phase never reads above the transient, and on the worst sample the two agree within 1.1 dB. The average
+read up to 12 dB high (sample 4).
 
 **DAC step under an ideal bias.** dac_step fed the DAC from an ideal 20 uA source, so its step could not follow the bias
 across corners, and it read 230 to 238 nA at every corner. With thrax_bias in the bench, the step was 233 nA at tt,
