@@ -237,6 +237,24 @@ def draw_bias(top, cells):
     rect(top, "met2", bx - 0.3, EN_B[0], EN_N[0] + 2.0, EN_B[1])
 
 
+def supply_ties(top, nfet, pfet, n_extra, p_extra):
+    # an nfet's source and ring to the vss rail and a pfet's to vdda; the extras follow the taller devices' rings
+    nx, ny = nfet
+    px, py = pfet
+    rect(top, "met1", nx - 2.0, ny - 0.15, nx - 0.105, ny + 0.15)
+    rect(top, "met1", nx - 2.0, VSS_RAIL[0], nx - 1.6, ny + 0.15)
+    ring_tie(top, nx - 0.5, ny - 1.08 - n_extra, nx + 0.5, ny - 0.91 - n_extra)
+    spare_contact(top, nx, ny - 0.6 - n_extra, ny - 0.37 - n_extra)
+    rect(top, "met1", nx - 0.5, VSS_RAIL[0], nx + 0.5, ny - 0.85 - n_extra)
+    rect(top, "met1", px - 2.5, py - 0.15, px - 0.105, py + 0.15)
+    rect(top, "met1", px - 2.5, py - 0.15, px - 2.1, VDDA_RAIL[1])
+    via_stack(top, "met1", "met2", px - 2.5, VDDA_RAIL[0], px - 2.1, VDDA_RAIL[1])
+    ring_tie(top, px - 0.5, py + 1.245 + p_extra, px + 0.5, py + 1.415 + p_extra)
+    spare_contact(top, px, py + 0.705 + p_extra, py + 0.935 + p_extra)
+    rect(top, "met1", px - 0.2, py + 1.2 + p_extra, px + 0.2, VDDA_RAIL[1])
+    via_stack(top, "met1", "met2", px - 0.2, VDDA_RAIL[0], px + 0.2, VDDA_RAIL[1])
+
+
 def draw_enable(top, cells):
     nx, ny = EN_N
     px, py = EN_P
@@ -258,18 +276,7 @@ def draw_enable(top, cells):
     rect(top, "met1", nx + 1.6, 13.0, CAS_OFF[0], 13.3)
 
     # sources and guard rings
-    rect(top, "met1", nx - 2.0, ny - 0.15, nx - 0.105, ny + 0.15)
-    rect(top, "met1", nx - 2.0, VSS_RAIL[0], nx - 1.6, ny + 0.15)
-    ring_tie(top, nx - 0.5, ny - 1.08, nx + 0.5, ny - 0.91)
-    spare_contact(top, nx, ny - 0.6, ny - 0.37)
-    rect(top, "met1", nx - 0.5, VSS_RAIL[0], nx + 0.5, ny - 0.85)
-    rect(top, "met1", px - 2.5, py - 0.15, px - 0.105, py + 0.15)
-    rect(top, "met1", px - 2.5, py - 0.15, px - 2.1, VDDA_RAIL[1])
-    via_stack(top, "met1", "met2", px - 2.5, VDDA_RAIL[0], px - 2.1, VDDA_RAIL[1])
-    ring_tie(top, px - 0.5, py + 1.245, px + 0.5, py + 1.415)
-    spare_contact(top, px, py + 0.705, py + 0.935)
-    rect(top, "met1", px - 0.2, py + 1.2, px + 0.2, VDDA_RAIL[1])
-    via_stack(top, "met1", "met2", px - 0.2, VDDA_RAIL[0], px + 0.2, VDDA_RAIL[1])
+    supply_ties(top, (nx, ny), (px, py), 0.0, 0.0)
 
     # cascode gate switches: g2 to vdda when on, to vss when off
     ox, oy = CAS_OFF
@@ -281,18 +288,7 @@ def draw_enable(top, cells):
     rect(top, "met1", cx + 0.105, cy - 0.15, cx + 2.5, cy + 0.15)
     rect(top, "met1", ox + 2.1, oy - 0.15, ox + 2.5, CG2[1] + 5.0)
     rect(top, "met1", ox + 2.1, cy - 0.15, M2[0] - 5.8, cy + 0.15)
-    rect(top, "met1", ox - 2.0, oy - 0.15, ox - 0.105, oy + 0.15)
-    rect(top, "met1", ox - 2.0, VSS_RAIL[0], ox - 1.6, oy + 0.15)
-    ring_tie(top, ox - 0.5, oy - 1.37, ox + 0.5, oy - 1.2)
-    spare_contact(top, ox, oy - 0.89, oy - 0.66)
-    rect(top, "met1", ox - 0.5, VSS_RAIL[0], ox + 0.5, oy - 1.14)
-    rect(top, "met1", cx - 2.5, cy - 0.15, cx - 0.105, cy + 0.15)
-    rect(top, "met1", cx - 2.5, cy - 0.15, cx - 2.1, VDDA_RAIL[1])
-    via_stack(top, "met1", "met2", cx - 2.5, VDDA_RAIL[0], cx - 2.1, VDDA_RAIL[1])
-    ring_tie(top, cx - 0.5, cy + 2.745, cx + 0.5, cy + 2.915)
-    spare_contact(top, cx, cy + 2.205, cy + 2.435)
-    rect(top, "met1", cx - 0.2, cy + 2.7, cx + 0.2, VDDA_RAIL[1])
-    via_stack(top, "met1", "met2", cx - 0.2, VDDA_RAIL[0], cx + 0.2, VDDA_RAIL[1])
+    supply_ties(top, (ox, oy), (cx, cy), 0.29, 1.5)
 
 
 def draw_cascode(top, cells):
