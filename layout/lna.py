@@ -185,17 +185,22 @@ def draw_m1(top, cells):
     pin(top, "d1", "met2", D1_BUS[0], 0, D1_BUS[1], 1.5)
 
 
+def stripes_to_straps(top, x, y, nf, reach):
+    # odd stripes up to the upper met2 strap, even ones down to the lower
+    for i in range(nf + 1):
+        sx = stripe_x(x, i, nf)
+        if i % 2:
+            via_stack(top, "met1", "met2", sx - 0.115, y + 0.1, sx + 0.115, y + reach)
+        else:
+            via_stack(top, "met1", "met2", sx - 0.115, y - reach, sx + 0.115, y - 0.1)
+
+
 def draw_bias(top, cells):
     # m3: vss on the lower strap, ib on the upper, gates to a spine on the right
     x, y = M3
     nf = 6
     place(top, cells, "lna_m3", x, y)
-    for i in range(nf + 1):
-        sx = stripe_x(x, i, nf)
-        if i % 2:
-            via_stack(top, "met1", "met2", sx - 0.115, y + 0.1, sx + 0.115, y + 1.4)
-        else:
-            via_stack(top, "met1", "met2", sx - 0.115, y - 1.4, sx + 0.115, y - 0.1)
+    stripes_to_straps(top, x, y, nf, 1.4)
     spine = stripe_x(x, nf, nf) + 1.06
     rect(top, "met1", gate_x(x, 1, nf) - 0.145, y + 1.66, spine + 0.4, y + 1.89)
     rect(top, "met1", gate_x(x, 0, nf) - 0.145, y - 1.89, spine + 0.4, y - 1.66)
@@ -296,12 +301,7 @@ def draw_cascode(top, cells):
     x, y = M2
     nf = 20
     place(top, cells, "lna_m2", x, y)
-    for i in range(nf + 1):
-        sx = stripe_x(x, i, nf)
-        if i % 2:
-            via_stack(top, "met1", "met2", sx - 0.115, y + 0.1, sx + 0.115, y + 1.9)
-        else:
-            via_stack(top, "met1", "met2", sx - 0.115, y - 1.9, sx + 0.115, y - 0.1)
+    stripes_to_straps(top, x, y, nf, 1.9)
     spine = x - 6.4
     rect(top, "met1", spine, y + 2.16, gate_x(x, nf - 1, nf) + 0.145, y + 2.39)
     rect(top, "met1", spine, y - 2.39, gate_x(x, nf - 2, nf) + 0.145, y - 2.16)
