@@ -5,7 +5,7 @@ The plan was reviewed before design work began, again later by reading
 alone, and a third time on the landed channel. Each failing case below was
 worked through step by step, the plan was changed to remove it, and a bench or
 run now covers it. Figures come from ``bash .ci/run`` on a clean clone of
-commit 2da8489 (its ``signoff run`` on each configuration), with the LNA, the
+commit 13b6dfe (its ``signoff run`` on each configuration), with the LNA, the
 LO buffers and the mixers extracted, worst over tt, ss_hot, ss_cold and
 ff_cold, unless marked otherwise.
 
@@ -79,7 +79,7 @@ First review
      - budget
      - The bench LO is static until 6.2 us and runs for 141 ns. lobuf_hold
        shows the hold against a running LO.
-     - CPU time of every bench in the CI log; lobuf_hold. With the extracted core the longest runs are chan_rx (279 s) and chan_cal (159 s) of CPU time, and the whole CI run takes 1365 s on 8 cores.
+     - CPU time of every bench in the CI log; lobuf_hold. With the extracted core the longest runs are chan_rx (307 s) and chan_cal (159 s) of CPU time, and the whole CI run takes 1389 s on 8 cores.
    * - 9
      - An unsynchronised reset release can let the SAR bits leave reset on
        different edges.

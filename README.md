@@ -25,8 +25,8 @@ listed in `signoff/pending`.
 
 ## Results
 
-The figures come from one run: `bash .ci/run` on a clean clone of commit 2da8489, whose `signoff run` on each
-configuration leaves its table in `build/signoff/NAME/spec/table.md`. The LNA, the LO buffers and the mixers are
+The figures come from one run: `bash .ci/run` on a clean clone of commit 13b6dfe, whose `signoff run` on each
+configuration leaves its table in `build/signoff/NAME/spec/table.md`. Later commits changed documents only. The LNA, the LO buffers and the mixers are
 simulated from their extracted layout (capacitance only) and the other blocks from their schematics, with junction
 areas and estimated wires on the nets outside the core. signoff's table prints "on the schematic" for every row of a
 configuration of kind models, while its notes list the blocks simulated from their SPICE netlist, and the three drawn
@@ -79,7 +79,7 @@ The drawn blocks, each in a configuration of its own at tt, ss_cold and ff_cold,
 | thrax_mixer | mixer_on_loss, rf_p to baseband with the LO held | at most 1 dB | 0.71 dB (ff_cold) | clean, match | 1833 um2 |
 | thrax_core | lo_skew, p against n LO line at the switch gates | at most 1 ps | 0.15 ps (ss_cold) | clean, match | 54064 um2 |
 
-The longest runs take 279 s (chan_rx) and 159 s (chan_cal) of CPU time each. That CI run took 1365 s on 8 cores
+The longest runs take 307 s (chan_rx) and 159 s (chan_cal) of CPU time each. That CI run took 1389 s on 8 cores
 and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the four drawn configurations.
 
 ![The drawn core](layout/thrax_core.png)
