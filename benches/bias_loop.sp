@@ -10,14 +10,8 @@ xbias vdda 0 ib_lna ib_bb ib_dac xref fb thrax_bias_core
 * the blocks' diodes on the outputs
 xlna_d ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
 xbb_d ib_bb ib_bb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac_d1 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d2 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d3 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d4 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d5 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d6 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d7 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_d8 ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vpart_dac ib_dac part_dac_m 0
+xdac_d part_dac_m part_dac_m 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the dac's eight sink units
 
 * the cell itself, closed; its dac current must match the parts'
 xcell vdda 0 cell_lna cell_bb cell_dac thrax_bias
@@ -33,7 +27,9 @@ ibreak 0 fb dc 0 ac 0
 set num_threads=1
 op
 let ib_dac_ua = 1e6*vcell_dac#branch
+let rebuild_ua = 1e6*abs(vcell_dac#branch - vpart_dac#branch)
 echo "ib_dac_ua = $&ib_dac_ua"
+echo "rebuild_ua = $&rebuild_ua"
 save v(fb) v(xref) vbreak#branch
 
 * voltage run

@@ -1,5 +1,6 @@
 lna alone with its coils and the mixers' rf load, input match from 2.40 to 2.48 GHz
 .include ../cells/thrax_coil.sp
+.include ../cells/thrax_bias.sp
 .include bench_parts.sp
 
 * rf side of one mixer with the lo held: its 1 pF dc block, the on and the off switch of the ring,
@@ -13,16 +14,17 @@ xr1_off bb_off vcm vss sky130_fd_pr__res_high_po w=1 l=14.5
 .ends mixer_rf_load
 
 vsa vdda 0 {vdd}
-vcm vcm 0 0.45
+xvcm vcm bench_level level={vdd/4}
 vlo lo_on 0 {vdd}
 
 * 1 V emf behind the 50 ohm port, so s11 = 2 v(port) - 1
 vrf emf 0 dc 0 ac 1
 xport emf rfin bench_port
 
-* ten units of the bias mirror, as thrax_bias gives at tt (104 uA, 66 uA at ss_cold and 110 uA at ff_cold)
-.param ibias=100u
-iib vdda ib dc {ibias}
+* bias from the block itself, so the lna's current follows it across corners; its other outputs see their mirrors
+xbias vdda 0 ib ib_bb ib_dac thrax_bias
+xmbb ib_bb ib_bb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen en bench_level level={vdd}
 
 xlna vdda 0 rfin src d1 s2 rf ib en thrax_lna

@@ -34,7 +34,7 @@ xmbb1 ib_bb pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 
 
 * dac reference, vdda/4 across a resistor of rf's width, so the trim step in output volts follows rf
 * the beta multiplier's current falls by a third at ss_cold, which the dac step must not
-xrd1 vdda vr1 vss sky130_fd_pr__res_high_po w=1 l=60
+xrd1 vdda vr1 vss sky130_fd_pr__res_high_po w=1 l=60 $ 80 kohm in all, 22 ua
 xrd2 vr1 vr2 vss sky130_fd_pr__res_high_po w=1 l=60
 xrd3 vr2 vref vss sky130_fd_pr__res_high_po w=1 l=60
 xrd4 vref vss vss sky130_fd_pr__res_high_po w=1 l=60
@@ -42,9 +42,9 @@ xrref xref vss vss sky130_fd_pr__res_high_po w=1 l=63 $ 21 kohm, 21 ua at 0.45 v
 
 * ota forcing xref to vref, pmos pair for inputs near 0.45 v
 xmot otail pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmoa oa fb otail vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoa oa fb otail vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt, half the lvt offset
 xmob og vref otail vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmla oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmla oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for the mirror's offset
 xmlb og oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcog og vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the reference loop
 

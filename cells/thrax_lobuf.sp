@@ -13,7 +13,8 @@ xp0_n2 gate_p hold vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd
 xp0_p1 p0_mid hold vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=1.39 as=2.78 pd=10.18 ps=20.36 $ two in series, so four times the nfet
 xp0_p2 gate_p lo_in_p p0_mid vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=1.39 as=2.78 pd=10.18 ps=20.36
 
-* p path, nor with its spare input tied low; 11.2 um pfets set 50% duty
+* p path, nor with its spare input tied low; pfets 3.5 times the nfets, as in the first sizing for 50% duty,
+* which the wider stages and the extracted wiring move to 53 to 55% at the quad
 xp1_n1 p1 gate_p vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xp1_n2 p1 vss vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xp1_p1 p1_mid vss vdda vdda sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=1.62 as=3.25 pd=11.78 ps=23.56

@@ -6,9 +6,6 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout
 
-# the drawn configurations read the gds, so sign-off draws it first
-signoff: layout
-
 layout: $(LAYOUT_DIR)/thrax_core.gds
 
 $(LAYOUT_DIR)/thrax_core.gds: $(LAYOUT_SRC) flow/layout.mk

@@ -51,6 +51,9 @@ M1_NF = 42
 M1_ROWS = 4
 ROW_PITCH = 4.57
 
+# m1's four rows, for the close-up of the core's picture
+M1_VIEW = (72.0, 11.0, 100.0, 33.0)
+
 # vertical wires (x from, x to)
 G1_SPINE = (71.6, 72.6)
 G1_RISER = (67.5, 72.6)

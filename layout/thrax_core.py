@@ -11,6 +11,7 @@ import klayout.lay as lay
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
+import lna  # noqa: E402
 import lobuf  # noqa: E402
 import mixer  # noqa: E402
 
@@ -125,19 +126,28 @@ def main():
 
     path = os.path.join(args.folder, "thrax_core.gds")
     core.write(path)
-    picture(path, os.path.join(os.path.dirname(os.path.abspath(__file__)), "thrax_core.png"))
+    here = os.path.dirname(os.path.abspath(__file__))
+    picture(path, os.path.join(here, "thrax_core.png"))
+
+    # close-ups: the i quad with its lo buffer and lines, and the ends of m1's rows with their dummies
+    quad = (MIXER_I[0] - 3.0, LOBUF_I[1] - 16.0, MIXER_I[0] + 32.0, MIXER_I[1] + 22.0)
+    picture(path, os.path.join(here, "thrax_core_quad.png"), quad, 600, 700)
+    picture(path, os.path.join(here, "thrax_lna_m1.png"), lna.M1_VIEW, 900, 700)
 
 
 def shifted_box(box, origin):
     return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
 
 
-def picture(gds, png):
+def picture(gds, png, box=None, width=900, height=700):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 700)
+    if box:
+        view.zoom_box(db.DBox(*box))
+    else:
+        view.zoom_fit()
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

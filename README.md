@@ -84,7 +84,11 @@ and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the four drawn confi
 
 ![The drawn core](layout/thrax_core.png)
 
-The picture is written by `layout/thrax_core.py` each time the core is drawn.
+![The I quad, cross-coupled, above its LO buffer with the p and n paths mirrored and the two LO lines side by side](layout/thrax_core_quad.png)
+
+![M1 in four rows sharing their guard rings; the end finger of each row is a dummy tied to src](layout/thrax_lna_m1.png)
+
+The three pictures are written by `layout/thrax_core.py` each time the core is drawn.
 
 ## Status
 
@@ -180,7 +184,7 @@ that failed is on the pending list.
 | `make` | builds the SAR library and draws the core, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
 | `make tt`, `make ss_hot`, `make ss_cold`, `make ff_cold` | every bench at one corner |
-| `make layout` | draws the core into `build/layout/` and its picture into `layout/thrax_core.png` |
+| `make layout` | draws the core into `build/layout/` and its pictures into `layout/*.png` |
 | `make crossings` | every short bench and chan_rx and chan_cal at the crossings and the coil range, about 90 minutes at JOBS=2 |
 | `make offset-100` | chan_cal at ss_hot over 100 samples, with the rms and worst offsets, about 50 minutes at JOBS=4 |
 | `make psrr-tran` | supply rejection from a transient with the LO running against chan_psrr, samples 1 to 6 at tt, about 25 minutes at JOBS=6 |

@@ -159,6 +159,10 @@ step went from 1 ns to 4 ns (the clock and LO edges are breakpoints either way) 
 At tt chan_cal then took 122 s against 159 s, with the same code and cal_us and the receive offset 0.04 mV lower,
 and chan_rx took 245 s against 434 s, with the conversion gain 0.006 dB lower and the tank gain 0.02 dB lower.
 
+**LNA bench on an ideal bias.** lna_alone first fed the LNA 100 uA from an ideal source and returned the mixers'
+baseband through a fixed 0.45 V, so neither followed the corner, the same slip that had hidden the DAC's bias. It now
+takes thrax_bias and a vcm of vdd/4. S11 alone is -16.1, -19.9 and -11.6 dB at tt, ss_cold and ff_cold.
+
 **First planted layout fault not caught.** A 26 um hairpin in lo_out_p gave only 0.91 ps of skew against the 1 ps row.
 The fault is a 70 um detour, which gives 2.8 to 4.0 ps.
 
