@@ -10,9 +10,9 @@ all: build cal rx
 
 include flow/sar_cosim.mk flow/layout.mk
 -include flow/sweeps.mk
-include flow/crossings.mk flow/psrr.mk
+include flow/crossings.mk flow/psrr.mk flow/model.mk flow/sar.mk
 
-build: sar-cosim layout
+build: sar-cosim layout model
 
 # the main job: calibrate from reset, then receive with the code held
 cal: build

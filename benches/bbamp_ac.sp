@@ -29,9 +29,12 @@ cload_n out_n 0 1p
 itest xch.sum_n xch.sum_p dc 0 ac 1u
 rtest xch.sum_n xch.sum_p 10meg
 
+* a second test current at the mixer nodes, for the voltage gain from the inputs
+igain xch.bbi_n xch.bbi_p dc 0 ac 0
+
 .control
 set num_threads=1
-save v(out_p) v(out_n)
+save v(out_p) v(out_n) v(xch.bbi_p) v(xch.bbi_n)
 ac dec 40 1meg 1g
 let gain_db = db(v(out_p) - v(out_n))
 let low_db = gain_db[0]
@@ -40,6 +43,12 @@ meas ac bw when gain_db=edge_db fall=1
 let bw_mhz = bw/1e6
 echo "bw_mhz = $&bw_mhz"
 echo "low_db = $&low_db"
+
+alter itest acmag=0
+alter igain acmag=1u
+ac lin 1 1meg 1meg
+let gain_db = db((v(out_p) - v(out_n)) / (v(xch.bbi_p) - v(xch.bbi_n)))
+echo "gain_db = $&gain_db"
 rusage time
 .endc
 .end
