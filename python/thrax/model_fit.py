@@ -72,6 +72,13 @@ class Folder:
         return path, read_wrdata(path)
 
 
+def tone(time, signal, frequency, start, stop):
+    """A tone's amplitude by a single-bin DFT on a 5 ps grid, which no product of the lo aliases onto."""
+    cycles = measure.whole_periods(frequency, start, stop)
+    points = int(round((stop - start) / 5e-12))
+    return measure.tone_amplitude(time, signal, frequency, start, stop, points_per_period=max(32, points // cycles))
+
+
 class Parameters(dict):
     def __getattr__(self, name):
         return parameter(self, name)
@@ -135,7 +142,7 @@ def fit_front_end(folder):
     path, columns = folder.data("front_end.txt")
     time = column(columns, "time", path)
     start, stop = deck.tstop - deck.twindow, deck.tstop
-    baseband = measure.tone_amplitude(time, column(columns, "bb", path), deck.frf - deck.flo, start, stop)
+    baseband = tone(time, column(columns, "bb", path), deck.frf - deck.flo, start, stop)
     tank = measure.tone_amplitude(time, column(columns, "tank", path), deck.frf, start, stop, points_per_period=24)
     return {"gain": tank / measure.available_amplitude(deck.prf_dbm), "conversion": baseband / tank}
 
@@ -165,8 +172,8 @@ def fit_bbamp(folder):
         path, columns = folder.data(f"bbamp_two_tone_{level}.txt")
         time = column(columns, "time", path)
         output = column(columns, "out", path)
-        tones.append(float(measure.db20(np.mean([measure.tone_amplitude(time, output, f, start, stop) for f in (deck.f1, deck.f2)]))))
-        intermods.append(float(measure.db20(max(measure.tone_amplitude(time, output, f, start, stop) for f in products))))
+        tones.append(float(measure.db20(np.mean([tone(time, output, f, start, stop) for f in (deck.f1, deck.f2)]))))
+        intermods.append(float(measure.db20(max(tone(time, output, f, start, stop) for f in products))))
     slope = (intermods[1] - intermods[0]) / (tones[1] - tones[0])
     if not 2.5 < slope < 3.5:
         raise MeasureError(f"the amplifier's intermodulation rises {slope:.2f} times as fast as its tones, not 3")
@@ -224,7 +231,7 @@ def receive_gain_db(folder, name, deck_text):
     path, columns = folder.data(f"{name}.txt")
     time = column(columns, "time", path)
     start, stop = deck.tstop - deck.twindow, deck.tstop
-    output = measure.tone_amplitude(time, column(columns, "outd", path), deck.frf - deck.flo, start, stop)
+    output = tone(time, column(columns, "outd", path), deck.frf - deck.flo, start, stop)
     return measure.conversion_gain_db(output, measure.available_amplitude(deck.prf_dbm))
 
 
@@ -241,8 +248,8 @@ def iip3_dbm(folder):
         path, columns = folder.data(f"model_two_tone_{level:g}.txt")
         time = column(columns, "time", path)
         output = column(columns, "outd", path)
-        tones = [measure.tone_amplitude(time, output, f, start, stop) for f in (f_low, f_high)]
-        intermods = [measure.tone_amplitude(time, output, f, start, stop) for f in products]
+        tones = [tone(time, output, f, start, stop) for f in (f_low, f_high)]
+        intermods = [tone(time, output, f, start, stop) for f in products]
         fundamental.append(float(measure.db20(np.mean(tones))))
         intermod.append(float(measure.db20(max(intermods))))
     step = levels[1] - levels[0]

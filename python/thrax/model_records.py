@@ -16,7 +16,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .model_fit import ROOT, Folder, figure, fit
+from .model_fit import ROOT, Folder, figure, fit, tone
 from .results import column
 
 RECORDS = ROOT / "model" / "records"
@@ -58,7 +58,7 @@ def compression(folder):
     rows = []
     for level in foreach(source, "level"):
         path, columns = folder.data(f"model_compression_{level}.txt")
-        output = measure.tone_amplitude(column(columns, "time", path), column(columns, "outd", path), deck.frf - deck.flo, start, stop)
+        output = tone(column(columns, "time", path), column(columns, "outd", path), deck.frf - deck.flo, start, stop)
         rows.append((float(level), output, measure.conversion_gain_db(output, measure.available_amplitude(float(level)))))
     small = rows[0][2]
     beyond = [k for k, row in enumerate(rows) if row[2] < small - 1]
@@ -83,9 +83,9 @@ def spacing(folder):
         for level in levels:
             path, columns = folder.data(f"model_spacing_{step}_{level}.txt")
             time, output = column(columns, "time", path), column(columns, "outd", path)
-            tones.append(float(measure.db20(np.mean([measure.tone_amplitude(time, output, f, start, stop) for f in (f_low, f_high)]))))
+            tones.append(float(measure.db20(np.mean([tone(time, output, f, start, stop) for f in (f_low, f_high)]))))
             products = 2 * f_low - f_high, 2 * f_high - f_low
-            intermods.append(float(measure.db20(max(measure.tone_amplitude(time, output, f, start, stop) for f in products))))
+            intermods.append(float(measure.db20(max(tone(time, output, f, start, stop) for f in products))))
         slope = (intermods[1] - intermods[0]) / (tones[1] - tones[0])
         if not 2.7 < slope < 3.3:
             raise MeasureError(f"at {step} MHz spacing the intermodulation rises {slope:.2f} times as fast as the tones, not 3")

@@ -40,6 +40,7 @@ def lna(records_dir, out_dir):
     s11_axis.set_xlabel("frequency (GHz)")
     s11_axis.set_ylabel("S11 (dB)", color="tab:blue")
     gain_axis.set_ylabel("gain to the tank (dB)", color="tab:red")
+    gain_axis.set_ylim(max(sweep["lna_gain_db"]) - 6, max(sweep["lna_gain_db"]) + 1)
     s11_axis.grid(True, color="0.85")
     figure.tight_layout()
     figure.savefig(out_dir / "lna_s11_gain.png", dpi=DPI)

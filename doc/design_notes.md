@@ -220,3 +220,31 @@ clean staircase would have them. The delay step also moved off the last ramp dec
 
 **`pi` in decks.** `pi` is not defined in the parameter expressions of the decks that signoff writes. Decks use
 3.14159265.
+
+## Model
+
+**LNA gain read with the LO held.** The first fit took the LNA's gain from an AC run with the LO held (19.98 dB at
+tt), while chan_rx reads 19.32 dB at the tank with the LO running. The running LO loads the tank harder, mostly in
+the overlap of the four switches at each edge, so the model read 0.66 dB above the transistors. model_fit now takes
+the LNA's gain and the mixer's conversion from one transient of the LNA and mixers at -50 dBm with the LO running
+(front_end), and keeps the held-LO run only for the shape of the LNA's compression. The error at tt fell to 0.01 dB.
+
+**Amplifier intercept from the static transfer.** The cubic term of the amplifier's DC transfer puts its
+output-referred intercept near 24 V, ten times too high, because the loop gain at DC is far above its value at the
+10 MHz difference frequency. Two tones at 10 and 12 MHz, injected at the mixer nodes, give 2.2 V at tt with a slope
+of 2.85 between the two levels, and the model takes that. The DC transfer still sets the clipping (swing and
+sharpness), which a tanh does not follow: the outputs stay linear to 0.55 V and stop near 1.06 V.
+
+**IIP3 lost under the numerical floor.** With an LO knee of 10 mV the model's switching edges were under 1 ps, and the
+intermodulation products sat at a floor near -100 dBV, so the slope of 3 was not seen below -30 dBm. The knee is now
+0.1 V, the commutating function is scaled to keep its fundamental at 4/pi, and the two-tone runs use a relative
+tolerance of 1e-6. The slopes at -45 dBm are 1.00 and 2.96.
+
+**SAR library silently missing.** A d_cosim model whose library ngspice can't open only prints a message, and the
+transient runs on with the digital outputs at zero. model_fit and model_records treat that message as an error, and
+model_cal names the library with a path.
+
+**Intermodulation read from an alias.** The first spacing record read the 2 MHz product at 8 MHz spacing 14 dB high,
+with a slope of 1.5. The single-bin DFT had resampled the output at 32 points a period of the product, 64 MHz, onto
+which the output's ripple near twice the LO aliases. The model's tones are now taken on a 5 ps grid, and the product
+reads -89.8 dBV at -40 dBm, with a slope of 3.
