@@ -48,8 +48,8 @@ module thrax_sar (
       else settle_count <= settle_count + 5'd1;
     end
 
-  // finished resets to 0 so that a register file powering up at zero keeps
-  // the clock running until the first edge applies the reset
+  // finished resets to 0, so clk_en holds the gated clock running from reset
+  // until the search ends
   assign trim   = code;
   assign cal    = ~finished;
   assign clk_en = ~finished;
