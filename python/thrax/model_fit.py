@@ -53,19 +53,28 @@ class Folder:
         includes = ["model.sp", ROOT / "benches" / "bench_parts.sp"]
         return "\n".join([lines[0], *(f".include {path}" for path in includes), f".param vdd={self.vdd}", *body]) + "\n"
 
-    def run(self, name, text):
-        """Run a deck in the folder; the deck's numeric .params come back for its measures."""
+    def start(self, name, text):
+        """Start a deck in the folder; finish() waits for it."""
         deck = self.path / f"{name}.sp"
         deck.write_text(text)
         log = self.path / f"{name}.log"
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.path, stdout=out, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.path, stdout=out, stderr=subprocess.STDOUT)
+        return process, deck, log
+
+    def finish(self, started):
+        """The deck's log, and its numeric .params for its measures."""
+        process, deck, log = started
+        process.wait()
         text = log.read_text(errors="replace")
         fault = NGSPICE_ERROR.search(text)
-        if done.returncode != 0 or fault:
-            raise MeasureError(f"ngspice failed on {deck} ({fault[0] if fault else f'exit {done.returncode}'}); see {log}")
+        if process.returncode != 0 or fault:
+            raise MeasureError(f"ngspice failed on {deck} ({fault[0] if fault else f'exit {process.returncode}'}); see {log}")
         self.cpu_s += analysis_seconds(text)
         return text, Parameters(deck_parameters(deck.read_text()))
+
+    def run(self, name, text):
+        return self.finish(self.start(name, text))
 
     def data(self, name):
         path = self.path / name
@@ -225,9 +234,8 @@ def compile_model(folder):
         raise MeasureError(f"openvaf failed on {SOURCE}: {done.stdout}{done.stderr}")
 
 
-def receive_gain_db(folder, name, deck_text):
+def receive_gain_db(folder, name, deck):
     """Conversion gain of a chan_rx-like run: the output at the difference frequency over the source."""
-    _, deck = folder.run(name, deck_text)
     path, columns = folder.data(f"{name}.txt")
     time = column(columns, "time", path)
     start, stop = deck.tstop - deck.twindow, deck.tstop
@@ -289,9 +297,18 @@ def fit(folder):
 def main():
     try:
         folder = Folder()
-        parameters = fit(folder)
-        model = receive_gain_db(folder, "model_rx", folder.model_deck(FIT / "model_rx.sp"))
-        transistors = receive_gain_db(folder, "chan_rx", folder.transistor_deck(ROOT / "benches" / "chan_rx.sp"))
+
+        # the transistor run of the whole channel goes beside the fit, which needs nothing of it
+        channel = folder.start("chan_rx", folder.transistor_deck(ROOT / "benches" / "chan_rx.sp"))
+        try:
+            parameters = fit(folder)
+        except BaseException:
+            channel[0].kill()
+            raise
+        _, channel_deck = folder.finish(channel)
+        _, model_deck = folder.run("model_rx", folder.model_deck(FIT / "model_rx.sp"))
+        model = receive_gain_db(folder, "model_rx", model_deck)
+        transistors = receive_gain_db(folder, "chan_rx", channel_deck)
         iip3, slope_1, slope_3 = iip3_dbm(folder)
     except MeasureError as error:
         print(f"model_fit: {error}", file=sys.stderr)
