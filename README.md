@@ -9,8 +9,9 @@ transistors, and the channel is simulated as transistors in ngspice, the SAR thr
 
 The core (the LNA, both LO buffers and both mixers) is drawn by one klayout.db script, cleared with Magic and netgen,
 and simulated from its extraction in every bench. The channel receives and calibrates at every corner with the
-extracted core. The Verilog-A model and the SAR's own benches are not built yet, and the rows that wait on them are
-listed in `signoff/pending`.
+extracted core. A Verilog-A model of the channel, fitted to the blocks at each corner, gives the two-tone IIP3 and the
+long records, and the SAR has its own Verilator bench, an Icarus reset test and a run through the kit's stock
+OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ```
            Lg 2 nH (bench)       Ls, La, Ld: on-chip coils, lumped
@@ -25,7 +26,7 @@ listed in `signoff/pending`.
 
 ## Results
 
-The figures come from one run: `bash .ci/run` on a clean clone of commit 13b6dfe, whose `signoff run` on each
+The figures come from one run: `bash .ci/run` on a clean clone of commit 40447de, whose `signoff run` on each
 configuration leaves its table in `build/signoff/NAME/spec/table.md`. Later commits changed documents only. The LNA, the LO buffers and the mixers are
 simulated from their extracted layout (capacitance only) and the other blocks from their schematics, with junction
 areas and estimated wires on the nets outside the core. signoff's table prints "on the schematic" for every row of a
@@ -47,18 +48,24 @@ fixed-seed samples where the row has samples.
 | bb_stability, differential phase margin | at least 45 deg | 82.6 deg | ff_cold | schematic | met |
 | bb_cm_stability, common-mode phase margin | at least 45 deg | 50.6 deg | ff_cold | schematic | met |
 | bias_startup, bias within 5% after the ramp | at most 2 us | 0.50 us | ss_cold | schematic | met |
-| model_gain, model against transistors | at most 1 dB | | | | not built, pending |
-| sar_bench, sar_reset, sar_routed, sar_setup, sar_hold, sar_derate | | | | | not built, pending |
+| model_gain, model's conversion gain against the transistors' | at most 1 dB | 0.019 dB | ss_hot | model, extracted core | met |
+| sar_bench, failed checks of the Verilator bench | 0 | 0 | | RTL | met |
+| sar_reset, outputs unknown after reset in Icarus | 0 | 0 | | RTL | met |
+| sar_routed, violations after detailed routing | 0 | 0 | | sky130hd flow | met |
+| sar_setup, worst setup slack, slow and fast | at least 0 ns | 10.07 ns | | sky130hd flow | met |
+| sar_hold, worst hold slack, slow and fast | at least 0 ns | 0.097 ns | | sky130hd flow | met |
+| sar_derate, derate in that timing | at least 5% | 5% | | sky130hd flow | met |
 | chan_nf (stretch), Friis estimate from .noise | at most 8 dB | 20.7 dB | ss_hot | extracted core | missed |
 | lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.420 GHz | ss_hot | extracted core | met |
 | offset_untrimmed (stretch), before calibration | reported | 47.3 mV | ss_cold sample 11 | extracted core | measured |
 | la_f0_shift, la_gain_change (stretch) | reported | -2229 MHz, +3.11 dB | tt | extracted core | measured |
-| iip3 (stretch), from the model | at least -15 dBm | | | | not built |
+| iip3 (stretch), two tones on the model | at least -15 dBm | -11.0 dBm | ss_cold | model, extracted core | met |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
+| bb_gain, amplifier gain from the mixer nodes at 1 MHz | at least 9.5 dB | 9.63 dB | ss_hot |
 | comp_offset, comparator offset, 1 sigma of 20 samples | at most 1.5 mV | 1.26 mV | tt |
 | in_cm_shift, amplifier input common mode above vcm | at most 60 mV | 6.0 mV | ss_cold |
 | switch_overdrive, least Vgs - Vth of the on mixer switches | at least 400 mV | 508 mV | ss_cold |
@@ -79,8 +86,12 @@ The drawn blocks, each in a configuration of its own at tt, ss_cold and ff_cold,
 | thrax_mixer | mixer_on_loss, rf_p to baseband with the LO held | at most 1 dB | 0.71 dB (ff_cold) | clean, match | 1833 um2 |
 | thrax_core | lo_skew, p against n LO line at the switch gates | at most 1 ps | 0.15 ps (ss_cold) | clean, match | 54064 um2 |
 
-The longest runs take 307 s (chan_rx) and 159 s (chan_cal) of CPU time each. That CI run took 1389 s on 8 cores
-and ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the four drawn configurations.
+The longest runs take 1152 s (model_fit, with its own chan_rx beside the block fits), 349 s (chan_rx) and 239 s
+(chan_cal) of CPU time each. That CI run took 2236 s on 8 cores, over the 30-minute aim, and ended SIGNOFF PASS for
+the channel and for the four drawn configurations. The run before it, on commit 63ab0d3 with the same benches and
+model_fit's simulations in series, took 1804 s, and the same decks took up to 50% more CPU time in the later run
+(chan_cal 239 s against 159 s), so the machine's speed moves the wall time by several minutes. The faults check caught all four planted faults: dac_missing_unit by dac_dnl, rf_squares_short by
+bb_gain, sar_kept_bit_inverted by sar_bench, and lo_line_detour by lo_skew in thrax_core.
 
 ![The drawn core](layout/thrax_core.png)
 
@@ -92,7 +103,7 @@ The three pictures are written by `layout/thrax_core.py` each time the core is d
 
 ## Status
 
-Every binding row that is built is met at every corner with the extracted core. Calibration ends 3.15 us after reset
+Every binding row is met at every corner with the extracted core. Calibration ends 3.15 us after reset
 at every corner, and the trimmed offset while receiving is at most 8.7 mV over the 60 samples of the slow and fast
 corners, against 15 mV. A 100-sample run at ss_hot on the schematic (`make offset-100`) gave 2.75 mV rms and 5.49 mV
 at worst after calibration.
@@ -106,9 +117,13 @@ The crossings outside the sign-off corners (slow and cold at 1.89 V, fast and ho
 transistors, and the coils at both ends of their Q and substrate capacitance) are recorded in `doc/crossings.md`.
 Every binding row holds there on the schematic, and the stretch row lna_peak does not.
 
-Not built yet: the Verilog-A model with its model_fit bench and the two-tone IIP3, the SAR's own Verilator bench, its
-Icarus reset test and its OpenROAD flow, and the planted faults of the model and the logic. Each is a row of
-`signoff/pending`, which `make check` prints.
+The Verilog-A model, fitted to the blocks at each corner, agrees with the transistors on conversion gain within
+0.02 dB, and puts the two-tone IIP3 at -11.0 to -7.0 dBm. Its records outside CI (`make model-records`, in
+`doc/model.md`) give 1 dB of compression at -17.9 dBm, an IIP3 within 0.1 dB from 0.5 to 8 MHz of tone spacing, and
+calibration codes that fall monotonically over the trim range. The SAR routes clean through the kit's stock flow on
+sky130hd at its slow and fast corners with a 5% derate.
+
+`signoff/pending` holds one row, the stretch row chan_nf, which `make check` prints.
 
 ## Operation
 
@@ -169,23 +184,29 @@ the supply is in range. The reset is synchronised (asynchronous assertion, relea
 | Testbenches | `benches/*.sp`, with the port, LO, code and level sources in `benches/bench_parts.sp` |
 | Measurement library | `python/thrax/` (S11, tone amplitude, conversion gain, noise figure, offset, Friis), tests in `tests/` |
 | Sign-off | `signoff/thrax.toml` (the channel), `signoff/thrax_lna.toml`, `thrax_lobuf.toml`, `thrax_mixer.toml` and `thrax_core.toml` (the drawn blocks), the locked limits `signoff/thrax.limits.toml`, open items `signoff/pending` |
-| Planted faults | `tests/faults/dac_missing_unit.patch` (a DAC bit one unit short), `tests/faults/lo_line_detour.patch` (one LO line drawn 70 um longer) |
-| Sweeps outside CI | `flow/crossings.mk` with `flow/crossings/`, `flow/psrr.mk` with `flow/psrr/`, `flow/sweeps.mk` |
-| Documents | `doc/design_review.rst`, `doc/design_notes.md`, `doc/crossings.md` |
+| Model | `model/thrax.va` (Verilog-A), the fitting decks in `model/fit/`, the records' decks in `model/records/`, the fit in `python/thrax/model_fit.py` and the records in `python/thrax/model_records.py` |
+| SAR verification | `tb/thrax_sar_tb.sv` with `tb/sar_tb.sh` (Verilator), `tb/thrax_sar_reset_tb.sv` with `tb/sar_reset.sh` (Icarus), the stock flow's settings in `flow/sar/` |
+| Planted faults | `tests/faults/dac_missing_unit.patch` (a DAC bit one unit short), `tests/faults/lo_line_detour.patch` (one LO line drawn 70 um longer), `tests/faults/rf_squares_short.patch` (one Rf 7 squares short), `tests/faults/sar_kept_bit_inverted.patch` (the SAR's decision inverted) |
+| Sweeps outside CI | `flow/crossings.mk` with `flow/crossings/`, `flow/psrr.mk` with `flow/psrr/`, `flow/sweeps.mk`, `flow/model.mk` with `flow/model/`, `flow/sar.mk` |
+| Documents | `doc/datasheet.md` with its curves in `doc/figures/` (written by `make plots`), `doc/model.md` with the records in `doc/model/`, `doc/design_review.rst`, `doc/design_notes.md`, `doc/crossings.md` |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Verilator, Magic, netgen,
-KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Verilator, Icarus Verilog,
+OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout with its Python module,
+and the sky130A PDK under `$PDK_ROOT`. `make plots` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR library and draws the core, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
+| `make` | builds the SAR library, draws the core and compiles the model, then runs the whole channel calibrating from reset (chan_cal) and receiving (chan_rx) at tt, printing their figures |
 | `make check` | builds everything from source, runs the tests, then `signoff run` on each configuration in `signoff/` |
 | `make tt`, `make ss_hot`, `make ss_cold`, `make ff_cold` | every bench at one corner |
 | `make layout` | draws the core into `build/layout/` and its pictures into `layout/*.png` |
 | `make crossings` | every short bench and chan_rx and chan_cal at the crossings and the coil range, about 90 minutes at JOBS=2 |
 | `make offset-100` | chan_cal at ss_hot over 100 samples, with the rms and worst offsets, about 50 minutes at JOBS=4 |
 | `make psrr-tran` | supply rejection from a transient with the LO running against chan_psrr, samples 1 to 6 at tt, about 25 minutes at JOBS=6 |
+| `make model-records` | fits the model at tt and writes its records into `doc/model/`, about 6 minutes |
+| `make plots` | draws the datasheet's curves into `doc/figures/` from `build/signoff/thrax/spec/values.csv` (or `VALUES=`) and `doc/model/` |
+| `make sar-flow` | the SAR through the stock OpenROAD flow in `build/sar_flow`, about a minute |
 | `bash .ci/run` | installs what the check needs and runs `make check` |

@@ -248,3 +248,14 @@ model_cal names the library with a path.
 with a slope of 1.5. The single-bin DFT had resampled the output at 32 points a period of the product, 64 MHz, onto
 which the output's ripple near twice the LO aliases. The model's tones are now taken on a 5 ps grid, and the product
 reads -89.8 dBV at -40 dBm, with a slope of 3.
+
+## SAR logic
+
+**Clock period read as picoseconds.** The stock flow passes the SDC's period to ABC as picoseconds, so the 100 ns
+clock reached synthesis as 100 ps. `flow/sar/config.mk` gives ABC_CLOCK_PERIOD_IN_PS = 100000 and maps for area.
+
+**Delay cells on every port.** Left to itself, the flow buffered each port with clkdlybuf4s15_1. BUFFER_PORTS_ARGS
+names buf_2 instead.
+
+**Tie cell against its neighbour.** The closing notes of signoff warn that conb_1 beside some cells breaks npc.2, so
+`flow/sar/padding.tcl` keeps one site clear on each side of it before each legalisation.

@@ -1,0 +1,127 @@
+# Thrax 2.4 GHz receive channel
+
+Thrax is one direct-conversion receive channel for the 2.4 GHz band on SKY130. A cascode LNA with inductive
+degeneration drives a double-balanced passive I mixer, with the Q mixer as a matched load, and the I mixer feeds a
+two-stage fully differential baseband amplifier with a gain of about 10 dB. At start-up a 6-bit trim DAC, a StrongARM
+comparator and a SAR null the amplifier's output offset. The channel runs from one 1.8 V supply and draws 10.7 mW
+while receiving.
+
+```
+           Lg 2 nH (bond wire)   Ls, La, Ld: on-chip coils
+ port ─50Ω─ mmm ─ rfin ┐
+                   thrax_lna ── rf ──┬─ thrax_mixer (I) ═ bbi ═ thrax_bbamp ═ out_p/out_n ─┬─ next stage
+                   (M1, Cd, La, M2)  │       ║                  ║ sum_p/sum_n          │
+                                     │  loi_p/loi_n        thrax_trimdac ◄─ trim[5:0]  thrax_comp ─ cmp ─┐
+                                     └─ thrax_mixer (Q) ═ thrax_qload (vcm)       ▲                    │
+ LO (4 phases) ─ thrax_lobuf (I), thrax_lobuf (Q) ◄─ hold                          └── thrax_sar ◄──────┘
+ thrax_bias ─ ib_lna, ib_bb, ib_dac                                  clk 10 MHz, rst_n
+```
+
+![Core layout: the LNA (left), the I and Q quads with their LO buffers (right)](../layout/thrax_core.png)
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| rfin | in | RF | LNA input, from a 50 ohm port through the bond wire |
+| out_p, out_n | out | vdda | differential baseband output, common mode 0.45 V, for a load of 1 pF a side |
+| lo_ip, lo_in, lo_qp, lo_qn | in | vdda | quadrature LO at 2.44 GHz, rail to rail, 50% duty |
+| clk | in | vddd | 10 MHz calibration clock |
+| sar_clk | out | vddd | clock to the SAR, gated by clk_en |
+| clk_en, cmp_en | in | vddd | clock-gate enables, driven by the SAR |
+| cal | in | vddd | calibration state, driven by the SAR |
+| trim0 to trim5 | in | vddd | trim code from the SAR, trim5 the MSB |
+| cmp | out | vdda | comparator decision to the SAR, 1 when out_p > out_n |
+| vdda, vddd, vss | supply | | 1.71 to 1.89 V; vddd follows vdda |
+
+The SAR (`rtl/thrax_sar.sv`) has the inputs clk (from sar_clk), rst_n (asynchronous, active low) and cmp, and the
+outputs trim[5:0], cal, cmp_en, clk_en and done.
+
+## Operation
+
+While receiving, the LNA is on and the LO runs. Each mixer commutates the tank node rf against rf_n, which is AC
+coupled to vdda, the rail that Ld returns to. The mixers work in voltage mode into the amplifier's input resistors R1,
+and the amplifier is inverting with a gain of Rf/R1. The trim code is held, and neither the SAR nor the comparator is
+clocked, so nothing toggles at 10 MHz, the difference frequency of the test tone.
+
+## Calibration
+
+After rst_n is released, the reset passes a two-stage synchroniser and the SAR asserts cal. The LNA is turned off,
+both LO buffers hold lo_out_p high and lo_out_n low, and a switch closes across the amplifier's inputs, which keeps
+the amplifier's noise gain at its value while receiving. The SAR waits 24 clock cycles for the bias and the loops to
+settle, then tries one bit a cycle from the MSB, starting at code 100000. The code changes on the rising edge of clk,
+the comparator fires on the falling edge, and the SAR samples the decision on the next rising edge. A trial bit is
+kept while the comparator still reports out_p > out_n, because a higher code lowers out_p - out_n. After the sixth
+decision the SAR asserts done, releases cal and stops its own clock and the comparator's. The code is held until the
+next reset.
+
+The search ends 3.15 us after the release of rst_n at every corner. The code left is the highest one with
+out_p > out_n, so the residual offset in the calibration state lies between zero and one DAC step above zero.
+
+![Trim code and output while calibrating, on the model at tt with a 10 mV offset at the amplifier's inputs](figures/calibration.png)
+
+## Electrical characteristics
+
+Conditions: tt is 1.8 V and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold 1.89 V and -40 C, with
+slow corners on high resistors and capacitors and the fast corner on low ones. Minimum and maximum are over these four
+corners, typical is tt, and rows with mismatch take 20 fixed-seed samples at each corner named. Every figure is from
+`bash .ci/run` on a clean clone of commit 40447de, whose `signoff run signoff/thrax.toml` wrote it to
+`build/signoff/thrax/spec/values.csv` (the LO skew comes from `signoff/thrax_core.toml` in the same run, and the
+compression point from `make model-records`). The LNA, the LO buffers and the mixers are simulated from their extracted
+layout (capacitance only) and the other blocks from their schematics. Model figures are from the Verilog-A model
+fitted at each corner in the same run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Conversion gain | -50 dBm at 2.45 GHz, LO 2.44 GHz, code 32 | 23.8 | 24.2 | 24.2 | dB | extracted |
+| Input return loss, S11 | 2.40 to 2.48 GHz, worst in band | -21.4 | -16.9 | -12.4 | dB | extracted |
+| LNA gain peak | gain to the tank, LO held | 2.420 | 2.432 | 2.436 | GHz | extracted |
+| LNA noise figure | 2.44 GHz, 50 ohm source | 1.79 | 2.76 | 3.88 | dB | extracted |
+| Channel noise figure | Friis estimate from .noise of each block | 18.4 | 19.7 | 20.7 | dB | extracted |
+| IIP3 | two tones of -45 and -40 dBm at 2.450 and 2.452 GHz | -11.0 | -8.3 | -7.0 | dBm | model |
+| Input 1 dB compression | one tone at 2.45 GHz, `make model-records` | | -17.9 | | dBm | model |
+| Baseband gain | mixer nodes to output at 1 MHz | 9.63 | 9.64 | 9.66 | dB | schematic |
+| Baseband bandwidth | closed loop, -3 dB | 24.7 | 33.3 | 46.9 | MHz | schematic |
+| Phase margin, differential | receive and calibration terminations, worse | 82.6 | 83.6 | 84.4 | deg | schematic |
+| Phase margin, common mode | receive and calibration terminations, worse | 50.6 | 55.1 | 58.8 | deg | schematic |
+| Supply rejection | 1 MHz on vdda, LO held in each phase, worse; 20 samples at tt | 49.6 | | 51.8 | dB | extracted |
+| Supply power | receiving, vdda and vddd | | 10.7 | | mW | extracted |
+| Output offset, untrimmed | calibration state, reset code; 20 samples at ss_hot, ss_cold, ff_cold | | | 47.3 | mV | extracted |
+| Output offset, trimmed | receiving after calibration; 20 samples at ss_hot, ss_cold, ff_cold | | | 8.7 | mV | extracted |
+| Calibration time | release of rst_n to done | 3.15 | 3.15 | 3.15 | us | extracted |
+| Trim DAC step | at the amplifier's output, calibration state | 3.47 | 3.72 | 3.90 | mV | schematic |
+| Trim DAC DNL | worst code step | 0.001 | 0.002 | 0.003 | LSB | schematic |
+| Comparator offset | one sigma of 20 samples at tt | | 1.26 | | mV | schematic |
+| Bias start-up | bias within 5% after a 1 us supply ramp | 0.12 | 0.19 | 0.50 | us | schematic |
+| LO skew at the switch gates | p against n line, worse quad, core alone at tt, ss_cold, ff_cold | 0.04 | | 0.15 | ps | extracted |
+| Model gain error | model against transistors, conversion gain | 0.001 | 0.008 | 0.019 | dB | model |
+
+The output offsets and the supply rejection are the worst of their samples, so these rows give no typical value. The channel noise figure misses the specification's stretch target of 8 dB, as the
+section below says.
+
+![S11 and the LNA's gain to the tank against frequency, extracted LNA at tt with the LO held](figures/lna_s11_gain.png)
+
+![Conversion gain against input power, the model fitted at tt, with the transistor figure at each corner](figures/conversion_gain.png)
+
+## SAR logic
+
+The SAR has 84 cells and 21 flip-flops after synthesis for sky130hd. The kit's stock OpenROAD flow routes it with no
+violation, with 10.07 ns of setup slack and 0.097 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) corners, under a 5% derate on every delay. Its Verilator bench checks 77 cases against a model of
+the DAC and comparator with no failed check, and its Icarus test finds no output unknown after reset.
+
+## LO routing
+
+The p and n lines of each LO pair must reach the core's pins matched in time. Skew between them leaks LO into the tank,
+which is resonant at the LO, and the I quad mixes it into an output offset that calibration, with the LO held, does
+not see. In a copy of chan_cal at tt on the schematic, with ideal drive at the switch gates, 7.6 ps of skew moved the
+output by 14.4 mV, about 2 mV per ps (design notes, "Output offset from LO skew"). Inside the core the
+two lines of each pair are drawn alike and reach the gates within 0.15 ps of each other.
+
+## Not met
+
+The channel's noise figure, estimated by Friis from .noise of each block because ngspice has no periodic noise
+analysis, is 20.7 dB at ss_hot against the stretch target of 8 dB. The amplifier's first-stage loads, R1 and its input
+pair set the baseband's noise, and three recorded attempts (a quieter amplifier, R1 and Rf halved, more tank gain)
+reached 14.1 dB at tt at best without keeping the rest of the channel's figures, so none was adopted. Every other row
+of the specification is met at every corner.
