@@ -96,8 +96,9 @@ fitted at each corner in the same run.
 | LO skew at the switch gates | p against n line, worse quad, core alone at tt, ss_cold, ff_cold | 0.04 | | 0.15 | ps | extracted |
 | Model gain error | model against transistors, conversion gain | 0.001 | 0.008 | 0.019 | dB | model |
 
-The output offsets and the supply rejection are the worst of their samples, so these rows give no typical value. The channel noise figure misses the specification's stretch target of 8 dB, as the
-section below says.
+Every bench runs the whole channel, and From names the netlist of the block that sets the figure. The output offsets
+and the supply rejection are the worst of their samples, so these rows give no typical value. The channel noise
+figure misses the specification's stretch target of 8 dB, as the section below says.
 
 ![S11 and the LNA's gain to the tank against frequency, extracted LNA at tt with the LO held](figures/lna_s11_gain.png)
 
