@@ -96,7 +96,9 @@ fitted at each corner in the same run.
 | LO skew at the switch gates | p against n line, worse quad, core alone at tt, ss_cold, ff_cold | 0.04 | | 0.15 | ps | extracted |
 | Model gain error | model against transistors, conversion gain | 0.001 | 0.008 | 0.019 | dB | model |
 
-Every bench runs the whole channel, and From names the netlist of the block that sets the figure. The output offsets
+From names the netlist of the block that sets the figure. The phase margins, the bias start-up, the comparator
+offset and the LO skew come from benches of their blocks, and every other figure from a bench of the whole channel
+with the extracted core. The output offsets
 and the supply rejection are the worst of their samples, so these rows give no typical value. The channel noise
 figure misses the specification's stretch target of 8 dB, as the section below says.
 
