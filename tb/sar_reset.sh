@@ -15,7 +15,7 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-if ! iverilog -g2012 -Wall -s thrax_sar_reset_tb -o sar_reset.vvp \
+if ! iverilog -g2012 -Wall -I"$root/tb" -s thrax_sar_reset_tb -o sar_reset.vvp \
     "$root/tb/thrax_sar_reset_tb.sv" "$root/rtl/thrax_sar.sv" >build.log 2>&1; then
   cat build.log >&2
   echo "sar_reset: the build failed; see $work/build.log" >&2

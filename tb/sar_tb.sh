@@ -14,7 +14,7 @@ mkdir -p "$work"
 cd "$work"
 
 # every run compiles afresh, with no object cache, and unoptimised since the build costs far more than the run
-if ! verilator --binary --timing -Wall -j 2 --top-module thrax_sar_tb -Mdir obj -MAKEFLAGS "OBJCACHE= OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+if ! verilator --binary --timing -Wall -j 2 -I"$root/tb" --top-module thrax_sar_tb -Mdir obj -MAKEFLAGS "OBJCACHE= OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
     "$root/tb/thrax_sar_tb.sv" "$root/rtl/thrax_sar.sv" >build.log 2>&1; then
   tail -n 40 build.log >&2
   echo "sar_tb: the build failed; see $work/build.log" >&2

@@ -2,11 +2,8 @@
 
 module thrax_sar_reset_tb;
 
-  localparam real ClockPeriod = 100.0;
-  localparam int Bits = 6;
-  localparam int SyncStages = 2;
-  localparam int SettleCycles = 24;
-  localparam int DoneEdge = SyncStages + SettleCycles + Bits;
+  `include "thrax_sar_timing.svh"
+
   localparam int HoldCycles = 8;
 
   logic       clk;

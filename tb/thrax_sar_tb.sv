@@ -2,14 +2,10 @@
 
 module thrax_sar_tb;
 
-  localparam real ClockPeriod = 100.0;
-  localparam int Bits = 6;
+  `include "thrax_sar_timing.svh"
+
   localparam int TopCode = 63;
   localparam int MidCode = 32;
-  localparam int SyncStages = 2;
-  localparam int SettleCycles = 24;
-  localparam int SearchEdge = SyncStages + SettleCycles;
-  localparam int DoneEdge = SearchEdge + Bits;
   localparam int HoldCycles = 64;
 
   // dac step at the amplifier's output, comparator offset at its input

@@ -88,6 +88,23 @@ def tone(time, signal, frequency, start, stop):
     return measure.tone_amplitude(time, signal, frequency, start, stop, points_per_period=max(32, points // cycles))
 
 
+def foreach(source, name):
+    """The values of a deck's foreach loop over name, as written."""
+    found = re.search(rf"(?m)^\s*foreach {name} (.*)$", source.read_text())
+    if not found:
+        raise MeasureError(f"{source} has no foreach {name} loop")
+    return found[1].split()
+
+
+def two_tone_db(folder, name, signal, low, high, start, stop):
+    """The mean of the two tones and the larger third-order product of a run's output, in dBV."""
+    path, columns = folder.data(name)
+    time, output = column(columns, "time", path), column(columns, signal, path)
+    tones = [tone(time, output, f, start, stop) for f in (low, high)]
+    products = [tone(time, output, f, start, stop) for f in (2 * low - high, 2 * high - low)]
+    return float(measure.db20(np.mean(tones))), float(measure.db20(max(products)))
+
+
 class Parameters(dict):
     def __getattr__(self, name):
         return parameter(self, name)
@@ -173,16 +190,10 @@ def fit_bbamp(folder):
     # third-order intercept at the output from two tones at the difference frequencies
     source = FIT / "bbamp_two_tone.sp"
     _, deck = folder.run("bbamp_two_tone", folder.transistor_deck(source))
-    levels = re.search(r"(?m)^\s*foreach level (.*)$", source.read_text())[1].split()
-    products = 2 * deck.f1 - deck.f2, 2 * deck.f2 - deck.f1
     start, stop = deck.tstop - deck.twindow, deck.tstop
-    tones, intermods = [], []
-    for level in levels:
-        path, columns = folder.data(f"bbamp_two_tone_{level}.txt")
-        time = column(columns, "time", path)
-        output = column(columns, "out", path)
-        tones.append(float(measure.db20(np.mean([tone(time, output, f, start, stop) for f in (deck.f1, deck.f2)]))))
-        intermods.append(float(measure.db20(max(tone(time, output, f, start, stop) for f in products))))
+    runs = [two_tone_db(folder, f"bbamp_two_tone_{level}.txt", "out", deck.f1, deck.f2, start, stop)
+            for level in foreach(source, "level")]
+    tones, intermods = zip(*runs)
     slope = (intermods[1] - intermods[0]) / (tones[1] - tones[0])
     if not 2.5 < slope < 3.5:
         raise MeasureError(f"the amplifier's intermodulation rises {slope:.2f} times as fast as its tones, not 3")
@@ -247,19 +258,11 @@ def iip3_dbm(folder):
     """Two-tone intercept from the slopes of 1 and 3 at the lowest two levels."""
     source = FIT / "model_two_tone.sp"
     _, deck = folder.run("model_two_tone", folder.model_deck(source))
-    levels = [float(level) for level in re.search(r"(?m)^\s*foreach level (.*)$", source.read_text())[1].split()]
-    f_low, f_high = deck.f1 - deck.flo, deck.f2 - deck.flo
-    products = 2 * f_low - f_high, 2 * f_high - f_low
+    levels = [float(level) for level in foreach(source, "level")]
     start, stop = deck.tstop - deck.twindow, deck.tstop
-    fundamental, intermod = [], []
-    for level in levels:
-        path, columns = folder.data(f"model_two_tone_{level:g}.txt")
-        time = column(columns, "time", path)
-        output = column(columns, "outd", path)
-        tones = [tone(time, output, f, start, stop) for f in (f_low, f_high)]
-        intermods = [tone(time, output, f, start, stop) for f in products]
-        fundamental.append(float(measure.db20(np.mean(tones))))
-        intermod.append(float(measure.db20(max(intermods))))
+    runs = [two_tone_db(folder, f"model_two_tone_{level:g}.txt", "outd", deck.f1 - deck.flo, deck.f2 - deck.flo, start, stop)
+            for level in levels]
+    fundamental, intermod = zip(*runs)
     step = levels[1] - levels[0]
     slope_1 = (fundamental[1] - fundamental[0]) / step
     slope_3 = (intermod[1] - intermod[0]) / step

@@ -9,25 +9,17 @@ the one record taken on the transistors (the lna with the lo held).
 
 import csv
 import os
-import re
 import sys
 
 import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .model_fit import ROOT, Folder, figure, fit, tone
+from .model_fit import ROOT, Folder, figure, fit, foreach, tone, two_tone_db
 from .results import column
 
 RECORDS = ROOT / "model" / "records"
 SAR_LIBRARY = ROOT / "build" / "sar" / "thrax_sar_cosim.so"
-
-
-def foreach(source, name):
-    found = re.search(rf"(?m)^\s*foreach {name} (.*)$", source.read_text())
-    if not found:
-        raise MeasureError(f"{source} has no foreach {name} loop")
-    return found[1].split()
 
 
 def write(folder, name, header, rows, corner):
@@ -79,13 +71,8 @@ def spacing(folder):
     rows = []
     for step in foreach(source, "step"):
         f_high = f_low + float(step) * 1e6
-        tones, intermods = [], []
-        for level in levels:
-            path, columns = folder.data(f"model_spacing_{step}_{level}.txt")
-            time, output = column(columns, "time", path), column(columns, "outd", path)
-            tones.append(float(measure.db20(np.mean([tone(time, output, f, start, stop) for f in (f_low, f_high)]))))
-            products = 2 * f_low - f_high, 2 * f_high - f_low
-            intermods.append(float(measure.db20(max(tone(time, output, f, start, stop) for f in products))))
+        runs = [two_tone_db(folder, f"model_spacing_{step}_{level}.txt", "outd", f_low, f_high, start, stop) for level in levels]
+        tones, intermods = zip(*runs)
         slope = (intermods[1] - intermods[0]) / (tones[1] - tones[0])
         if not 2.7 < slope < 3.3:
             raise MeasureError(f"at {step} MHz spacing the intermodulation rises {slope:.2f} times as fast as the tones, not 3")
