@@ -32,8 +32,8 @@ between 2.7 and 3.3 while the tones rise with a slope between 0.9 and 1.1.
 ## Records
 
 `make model-records` fits the model at tt and drives it through the records below, outside CI. The CSV files in
-`doc/model` are written by that target (`python3 -m thrax.model_records`), and the figures here are from its last
-run, on the model fitted to the extracted core at tt.
+`doc/model` are written by that target (`python3 -m thrax.model_records`), and the figures here are from its run on
+the tree of commit 73ff566, on the model fitted to the extracted core at tt.
 
 | Record | Result |
 |---|---|
