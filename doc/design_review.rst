@@ -5,7 +5,7 @@ The plan was reviewed before design work began, again later by reading
 alone, and a third time on the landed channel. Each failing case below was
 worked through step by step, the plan was changed to remove it, and a bench or
 run now covers it. Figures come from ``bash .ci/run`` on a clean clone of
-commit 40447de (its ``signoff run`` on each configuration), with the LNA, the
+commit 2e55686 (its ``signoff run`` on each configuration), with the LNA, the
 LO buffers and the mixers extracted, worst over tt, ss_hot, ss_cold and
 ff_cold, unless marked otherwise.
 

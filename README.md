@@ -26,7 +26,7 @@ OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures come from one run: `bash .ci/run` on a clean clone of commit 40447de, whose `signoff run` on each
+The figures come from one run: `bash .ci/run` on a clean clone of commit 2e55686, whose `signoff run` on each
 configuration leaves its table in `build/signoff/NAME/spec/table.md`. Later commits changed documents only. The LNA, the LO buffers and the mixers are
 simulated from their extracted layout (capacitance only) and the other blocks from their schematics, with junction
 areas and estimated wires on the nets outside the core. signoff's table prints "on the schematic" for every row of a
@@ -86,11 +86,12 @@ The drawn blocks, each in a configuration of its own at tt, ss_cold and ff_cold,
 | thrax_mixer | mixer_on_loss, rf_p to baseband with the LO held | at most 1 dB | 0.71 dB (ff_cold) | clean, match | 1833 um2 |
 | thrax_core | lo_skew, p against n LO line at the switch gates | at most 1 ps | 0.15 ps (ss_cold) | clean, match | 54064 um2 |
 
-The longest runs take 1152 s (model_fit, with its own chan_rx beside the block fits), 349 s (chan_rx) and 239 s
-(chan_cal) of CPU time each. That CI run took 2236 s on 8 cores, over the 30-minute aim, and ended SIGNOFF PASS for
-the channel and for the four drawn configurations. The run before it, on commit 63ab0d3 with the same benches and
-model_fit's simulations in series, took 1804 s, and the same decks took up to 50% more CPU time in the later run
-(chan_cal 239 s against 159 s), so the machine's speed moves the wall time by several minutes. The faults check caught all four planted faults: dac_missing_unit by dac_dnl, rf_squares_short by
+The longest runs take 1035 s (model_fit, with its own chan_rx beside the block fits), 357 s (chan_rx) and 240 s
+(chan_cal) of CPU time each. That CI run took 2131 s on 8 cores, over the 30-minute aim, and ended SIGNOFF PASS for
+the channel and for the four drawn configurations, with the same figures as the run on commit 40447de (2236 s). An
+earlier run on commit 63ab0d3, with the same benches and model_fit's simulations in series, took 1804 s, and the same
+decks took up to 50% more CPU time in the later runs (chan_cal 240 s against 159 s), so the machine's speed moves the
+wall time by several minutes. The faults check caught all four planted faults: dac_missing_unit by dac_dnl, rf_squares_short by
 bb_gain, sar_kept_bit_inverted by sar_bench, and lo_line_detour by lo_skew in thrax_core.
 
 ![The drawn core](layout/thrax_core.png)

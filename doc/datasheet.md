@@ -65,7 +65,7 @@ out_p > out_n, so the residual offset in the calibration state lies between zero
 Conditions: tt is 1.8 V and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold 1.89 V and -40 C, with
 slow corners on high resistors and capacitors and the fast corner on low ones. Minimum and maximum are over these four
 corners, typical is tt, and rows with mismatch take 20 fixed-seed samples at each corner named. Every figure is from
-`bash .ci/run` on a clean clone of commit 40447de, whose `signoff run signoff/thrax.toml` wrote it to
+`bash .ci/run` on a clean clone of commit 2e55686, whose `signoff run signoff/thrax.toml` wrote it to
 `build/signoff/thrax/spec/values.csv` (the LO skew comes from `signoff/thrax_core.toml` in the same run, and the
 compression point from `make model-records`). The LNA, the LO buffers and the mixers are simulated from their extracted
 layout (capacitance only) and the other blocks from their schematics. Model figures are from the Verilog-A model
