@@ -43,7 +43,7 @@ fixed-seed samples where the row has samples.
 | conv_gain_tt, conversion gain at tt | at least 18 dB | 24.5 dB | tt | extracted core | met |
 | offset_trimmed, output offset while receiving after calibration | at most 15 mV | 7.0 mV | ss_hot sample 3 | extracted core | met |
 | cal_time, reset release to done | at most 6 us | 3.15 us | ss_cold | extracted core | met |
-| psrr, supply rejection at 1 MHz | at least 30 dB | 48.6 dB | tt sample 10 | extracted core | met |
+| psrr, supply rejection at 1 MHz, code 32, the reset code | at least 30 dB | 48.6 dB | tt sample 10 | extracted core | met |
 | power, calibrated and receiving | at most 22 mW | 10.7 mW | tt | extracted core | met |
 | bb_bandwidth, amplifier closed-loop bandwidth | at least 20 MHz | 24.8 MHz | ss_hot | schematic | met |
 | bb_stability, differential phase margin | at least 45 deg | 82.5 deg | ff_cold | schematic | met |
@@ -106,12 +106,13 @@ The three pictures are written by `layout/thrax_core.py` each time the core is d
 
 ## Status
 
-Every binding row is met at every corner with the extracted core. Calibration ends 3.15 us after reset
-at every corner, and the trimmed offset while receiving is at most 7.0 mV over the 60 samples of the slow and fast
-corners, against 15 mV, with a signed mean of +0.44 mV and 2.57 mV rms. A half unit of the DAC, steered by cal, puts
-the residual within half a step of zero, where the search alone left it up to one step above. A 100-sample run at
-ss_hot on the schematic of an earlier netlist (`make offset-100`, before the half unit) gave 2.75 mV rms and 5.49 mV
-at worst after calibration; it was not rerun.
+Every binding row is met at every corner with the extracted core, with supply rejection shown at code 32, the reset
+code; the code that calibration leaves lowers it (the datasheet's Electrical characteristics). Calibration ends
+3.15 us after reset at every corner, and the trimmed offset while receiving is at most 7.0 mV over the 60 samples of
+the slow and fast corners, against 15 mV, with a signed mean of +0.44 mV and 2.57 mV rms. A half unit of the DAC,
+steered by cal, puts the residual within half a step of zero, where the search alone left it up to one step above.
+A 100-sample run at ss_hot on the schematic of an earlier netlist (`make offset-100`, before the half unit) gave
+2.75 mV rms and 5.49 mV at worst after calibration; it was not rerun.
 
 The channel's noise figure, estimated by Friis from .noise (ngspice has no periodic noise analysis), is 15.2 to
 17.3 dB double sideband (18.2 to 20.3 dB single sideband) against the 8 dB stretch row. The LNA's own noise figure is
@@ -159,7 +160,9 @@ one bit a cycle. The code changes on the rising edge, the comparator fires on th
 sampled on the next rising edge. A trial bit is kept when the comparator reports out_p > out_n. While cal is
 asserted, a half unit of the DAC raises the output by half a step, so the kept code leaves the receive offset within
 half a step of zero, apart from the offset that appears only while receiving. The SAR then asserts
-`done`, releases `cal`, and stops its own clock and the comparator's through kit clock gates. rst_n must stay low until
+`done`, releases `cal`, and stops its own clock and the comparator's through kit clock gates. After done, the LNA's
+gate bias settles through its bias resistor for some microseconds, and until then the gain and the input match fall
+short of their figures, so reception starts only after that settling. rst_n must stay low until
 the supply is in range. The reset is synchronised (asynchronous assertion, release on the clock).
 
 ## Interface

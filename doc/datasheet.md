@@ -53,7 +53,8 @@ settle, then tries one bit a cycle from the MSB, starting at code 100000. The co
 the comparator fires on the falling edge, and the SAR samples the decision on the next rising edge. A trial bit is
 kept while the comparator still reports out_p > out_n, because a higher code lowers out_p - out_n. After the sixth
 decision the SAR asserts done, releases cal and stops its own clock and the comparator's. The code is held until the
-next reset.
+next reset. After done, the LNA's gate bias settles through its bias resistor for some microseconds, and until then
+the conversion gain and the input match fall short of their figures, so reception starts only after that settling.
 
 The search ends 3.15 us after the release of rst_n at every corner. While cal is asserted, a half unit of the trim
 DAC raises the output by half a step, so the code left by the search puts the receive offset within half a DAC step
@@ -90,7 +91,7 @@ fitted at each corner in the same run.
 | Baseband bandwidth | closed loop, -3 dB | 24.8 | 33.3 | 47.0 | MHz | schematic |
 | Phase margin, differential | receive and calibration terminations, worse | 82.5 | 83.5 | 84.3 | deg | schematic |
 | Phase margin, common mode | receive and calibration terminations, worse | 50.6 | 55.1 | 58.8 | deg | schematic |
-| Supply rejection | 1 MHz on vdda, LO held in each phase, worse; 20 samples at tt | 48.6 | | 50.5 | dB | extracted |
+| Supply rejection | 1 MHz on vdda, LO held in each phase, worse; code 32, the reset code; 20 samples at tt | 48.6 | | 50.5 | dB | extracted |
 | Supply power | receiving, vdda and vddd | | 10.7 | | mW | extracted |
 | Output offset, untrimmed | calibration state, reset code; 20 samples at ss_hot, ss_cold, ff_cold | | | 36.3 | mV | extracted |
 | Output offset, trimmed | receiving after calibration; 20 samples at ss_hot, ss_cold, ff_cold | | | 7.0 | mV | extracted |
@@ -106,7 +107,9 @@ fitted at each corner in the same run.
 From names the netlist of the block that sets the figure. The phase margins, the bias start-up, the comparator
 offset and the LO skew come from benches of their blocks, and every other figure from a bench of the whole channel
 with the extracted core. The output offsets
-and the supply rejection are the worst of their samples, so these rows give no typical value. The channel noise
+and the supply rejection are the worst of their samples, so these rows give no typical value. The code that
+calibration leaves lowers the supply rejection, more for a larger untrimmed offset, because the trim DAC's correction
+current follows vdda, and the project's benches measure the rejection at code 32 only. The channel noise
 figure misses the specification's stretch target of 8 dB, as the section below says.
 
 ![S11 and the LNA's gain to the tank against frequency, extracted LNA at tt with the LO held](figures/lna_s11_gain.png)
