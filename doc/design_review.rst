@@ -300,3 +300,9 @@ finding is listed with the run that now covers it.
        path, and its IIP3 is then checked against a two-tone run on the
        transistors.
      - Open. iip3 is a stretch row and is still printed from the model.
+   * - 7
+     - The documents gave supply rejection without naming code 32, a shallow
+       La-shorted minimum as a resonance, and no settling after done.
+     - minor
+     - Each is stated in the README and the datasheet.
+     - lna_la's s11_min_shorted_db, CI run of a4ea915.

@@ -27,13 +27,14 @@ OpenROAD flow. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures come from one run: `bash .ci/run` on a clean clone of commit f33fdd2, whose `signoff run` on each
-configuration leaves its table in `build/signoff/NAME/spec/table.md`. Later commits changed documents only. The LNA, the
-LO buffers and the mixers are simulated from their extracted layout (capacitance only, parallel devices merged by
-`flow/extract/merged.py`) and the other blocks from their schematics, with junction
-areas and estimated wires on the nets outside the core. signoff's table prints "on the schematic" for every row of a
-configuration of kind models, while its notes list the blocks simulated from their SPICE netlist, and the three drawn
-blocks are not among them. Worst means the worst corner of tt, ss_hot, ss_cold and ff_cold, or the worst of 20
-fixed-seed samples where the row has samples.
+configuration leaves its table in `build/signoff/NAME/spec/table.md`. Later commits changed documents only. The same
+on commit a4ea915 gave every row of the three tables below as it stands, and the depth of the least S11 with La
+shorted (lna_la's s11_min_shorted_db). The LNA, the LO buffers and the mixers are simulated from their extracted
+layout (capacitance only, parallel devices merged by `flow/extract/merged.py`) and the other blocks from their
+schematics, with junction areas and estimated wires on the nets outside the core. signoff's table prints "on the
+schematic" for every row of a configuration of kind models, while its notes list the blocks simulated from their SPICE
+netlist, and the three drawn blocks are not among them. Worst means the worst corner of tt, ss_hot, ss_cold and
+ff_cold, or the worst of 20 fixed-seed samples where the row has samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -59,7 +60,7 @@ fixed-seed samples where the row has samples.
 | chan_nf (stretch), Friis estimate from .noise, double sideband | at most 8 dB | 17.3 dB (20.3 dB single sideband) | ss_hot | extracted core | missed |
 | lna_peak (stretch), LNA gain peak | 2.40 to 2.48 GHz | 2.477 GHz | ss_cold | extracted core | met |
 | offset_untrimmed (stretch), before calibration | reported | 36.3 mV | the largest of 60 samples | extracted core | measured |
-| la_f0_shift, la_gain_change (stretch), least S11 with La against La shorted | reported | -266 to -273 MHz, +2.62 to +2.92 dB | four corners | extracted core | measured |
+| la_f0_shift, la_gain_change (stretch), least S11 with La against La shorted, and the LNA's gain | reported | -266 to -273 MHz, +2.62 to +2.92 dB; shorted, S11 has no resonance, only a shallow minimum of -6.6 to -4.9 dB that the shift locates | four corners | extracted core | measured |
 | iip3 (stretch), two tones on the model | at least -15 dBm | -11.4 dBm | ss_cold | model, extracted core | met |
 
 The project's own rows, from the same run:

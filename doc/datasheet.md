@@ -70,9 +70,11 @@ slow corners on high resistors and capacitors and the fast corner on low ones. M
 corners, typical is tt, and rows with mismatch take 20 fixed-seed samples at each corner named. Every figure is from
 `bash .ci/run` on a clean clone of commit f33fdd2, whose `signoff run signoff/thrax.toml` wrote it to
 `build/signoff/thrax/spec/values.csv` (the LO skew comes from `signoff/thrax_core.toml` in the same run, and the
-compression point from `make model-records`). The LNA, the LO buffers and the mixers are simulated from their extracted
-layout (capacitance only, parallel devices merged) and the other blocks from their schematics. Model figures are from the Verilog-A model
-fitted at each corner in the same run.
+compression point from `make model-records`). The depth of the least S11 with La shorted, which lna_la prints as
+s11_min_shorted_db, comes from the same on commit a4ea915, whose sign-off tables give every row to the digits shown
+here. The LNA, the LO buffers and the mixers are simulated from their extracted layout (capacitance only, parallel
+devices merged) and the other blocks from their schematics. Model figures are from the Verilog-A model fitted at each
+corner in the same run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
@@ -80,7 +82,8 @@ fitted at each corner in the same run.
 | Input return loss, S11 | 2.40 to 2.48 GHz, worst in band | -19.7 | -15.5 | -11.7 | dB | extracted |
 | LNA gain peak | gain to the tank, LO held | 2.451 | 2.467 | 2.477 | GHz | extracted |
 | Input resonance, La as designed | least S11, LO held | 2.52 | 2.59 | 2.68 | GHz | extracted |
-| Input resonance, La shorted | least S11, LO held | 2.79 | 2.86 | 2.94 | GHz | extracted |
+| Least S11, La shorted, frequency | no resonance, a shallow minimum; LO held | 2.79 | 2.86 | 2.94 | GHz | extracted |
+| Least S11, La shorted, depth | the same minimum, LO held | -6.63 | -5.55 | -4.93 | dB | extracted |
 | Gain from La | LNA gain at 2.44 GHz, La as designed against shorted | 2.62 | 2.77 | 2.92 | dB | extracted |
 | LNA noise figure | 2.44 GHz, 50 ohm source | 1.67 | 2.53 | 3.49 | dB | extracted |
 | Channel noise figure, double sideband | Friis estimate from .noise of each block | 15.2 | 16.4 | 17.3 | dB | extracted |
@@ -109,8 +112,10 @@ offset and the LO skew come from benches of their blocks, and every other figure
 with the extracted core. The output offsets
 and the supply rejection are the worst of their samples, so these rows give no typical value. The code that
 calibration leaves lowers the supply rejection, more for a larger untrimmed offset, because the trim DAC's correction
-current follows vdda, and the project's benches measure the rejection at code 32 only. The channel noise
-figure misses the specification's stretch target of 8 dB, as the section below says.
+current follows vdda, and the project's benches measure the rejection at code 32 only. With La shorted, S11 stays
+near the depth of its least value across the band, with no resonance, so the frequency of that least value, and the
+shift from La, only locate a shallow minimum; La creates the match. The channel noise figure misses the
+specification's stretch target of 8 dB, as the section below says.
 
 ![S11 and the LNA's gain to the tank against frequency, extracted LNA at tt with the LO held](figures/lna_s11_gain.png)
 
